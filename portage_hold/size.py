@@ -1,0 +1,476 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from portage_hold import gmid, settling_model
+
+# DESIGN CONSTANTS
+V_STEP = 1.0                   # V, differential step
+V_EFF = 0.15                   # V, input pair
+SAMPLE_CAP = 1e-12
+SUMMING_WIRE_CAP = 50e-15
+MILLER_CAP = 3e-12
+LOAD_CAP = 1e-12
+OUTPUT_WIRE_CAP = 0.1e-12
+O1_WIRE_CAP = 50e-15
+LOAD_CURRENT = 45e-6
+PAIR_AREA = 90.0               # um2 per device
+PAIR_AREA_RANGE = (80.0, 100.0)
+RC_WIDTH = 1.41
+FINGER_WIDTH = 20.0
+MIN_FINGER_WIDTH = 0.42
+
+# KIT FIGURES AT TT
+MIM_AREA_CAP = 2.0e-15         # F/um2, sw_cap_mim_ca
+MIM_DW = 0.15                  # um, sw_cap_mim_dw added to W and L
+VT_SLOPE = {"pfet_01v8": 5.856e-3, "nfet_01v8": 3.356e-3}   # V um, sw_mm_vth0
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Key:
+    device: str
+    length: float | None
+    gm_id: float
+    current: str
+
+
+KEYS = {
+    "pair": Key("pfet_01v8", None, 2.0 / V_EFF, "id1"),
+    "tail": Key("pfet_01v8", 2.0, 8.0, "tail"),
+    "pload": Key("pfet_01v8", 2.0, 8.0, "load"),
+    "pcasc": Key("pfet_01v8", 0.5, 12.0, "load"),
+    "sink": Key("nfet_01v8", 4.0, 8.0, "sink"),
+    "ncasc": Key("nfet_01v8", 0.5, 14.0, "load"),
+    "drv": Key("nfet_01v8", 0.5, 12.0, "i2"),
+    "psrc": Key("pfet_01v8", 0.5, 7.0, "i2"),
+}
+PASSIVES = {"cc": "cap_mim_m3_1", "rc": "res_high_po"}
+
+
+@dataclass(frozen=True)
+class Geometry:
+    length: float
+    width: float
+    fingers: int
+
+    def parameters(self):
+        area = 0.29 * self.width
+        perimeter = 2.0 * (self.width + 0.29 * self.fingers)
+        return {"L": dimension(self.length), "W": dimension(self.width),
+                "nf": str(self.fingers), "ad": number(area), "as": number(area),
+                "pd": number(perimeter), "ps": number(perimeter)}
+
+
+@dataclass(frozen=True)
+class Sized:
+    key: str
+    device: str
+    length: float
+    width: float               # um, before rounding
+    current: float
+    point: gmid.OperatingPoint
+
+    def geometry(self, factor=1.0):
+        return mos_geometry(self.length, self.width * factor)
+
+    @property
+    def gm(self):
+        return self.point.gm_id * self.current
+
+
+@dataclass
+class Design:
+    ts: float
+    error: float
+    pm_deg: float
+    n: float
+    beta: float
+    cin: float
+    gbw: float
+    wt: float
+    p2: float
+    gm1: float
+    id1: float
+    gm2: float
+    i2: float
+    c1: float
+    c2: float
+    rc: float
+    rc_length: float
+    cc_side: float
+    devices: dict
+    offset: float
+    offset_parts: dict
+
+
+def dimension(value):
+    return f"{value:.2f}".rstrip("0").rstrip(".")
+
+
+def number(value):
+    text = f"{value:.4g}"
+    return f"{value:.0f}" if "e" in text else text
+
+
+def fingers_for(width):
+    count = math.ceil(width / FINGER_WIDTH - 1e-9)
+    return max(2, count + count % 2)
+
+
+def mos_geometry(length, width):
+    width = round(width, 2)
+    fingers = fingers_for(width)
+    if width / fingers < MIN_FINGER_WIDTH:
+        raise SizingError(f"W {width:g} um over {fingers} fingers is below "
+                          f"{MIN_FINGER_WIDTH} um per finger")
+    return Geometry(round(length, 2), width, fingers)
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$",
+                          re.IGNORECASE)
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+# SECOND STAGE
+
+def second_pole_gm(p2, c1, c2, cc):
+    return p2 * (c1 * c2 + cc * (c1 + c2)) / cc
+
+
+def second_stage(p2, c2, driver_point, cc=MILLER_CAP, wire=O1_WIRE_CAP):
+    c1 = wire
+    for _ in range(200):
+        gm2 = second_pole_gm(p2, c1, c2, cc)
+        i2 = gm2 / driver_point.gm_id
+        updated = driver_point.width(i2) * driver_point.cgg_density + wire
+        if abs(updated - c1) <= 1e-9 * updated:
+            return second_pole_gm(p2, updated, c2, cc), updated
+        c1 = updated
+    raise SizingError("gm2 and the driver's gate capacitance do not converge: "
+                      "C1 grows faster than p2 allows")
+
+
+# FIRST STAGE
+
+def pair_length(table, gm_id, current):
+    def excess(length):
+        return table.point(length, gm_id).width(current) * length - PAIR_AREA
+
+    previous = None
+    for length in table.lengths:
+        try:
+            value = excess(float(length))
+        except ValueError:
+            previous = None
+            continue
+        if previous is not None and previous[1] < 0.0 <= value:
+            return brentq(excess, previous[0], float(length), xtol=1e-6)
+        previous = (float(length), value)
+    raise SizingError(f"no pair length in {table.path} gives {PAIR_AREA:g} um2 "
+                      f"at {current * 1e6:.4g} uA and gm/ID {gm_id:.3g}")
+
+
+def first_stage(n, ts, table):
+    key = KEYS["pair"]
+    cin = 0.0
+    for _ in range(200):
+        beta = SAMPLE_CAP / (SAMPLE_CAP + cin + SUMMING_WIRE_CAP)
+        gbw = (n / beta + V_STEP / V_EFF) / ts
+        gm1 = gbw * MILLER_CAP
+        id1 = gm1 / key.gm_id
+        length = pair_length(table, key.gm_id, id1)
+        point = table.point(length, key.gm_id)
+        updated = point.width(id1) * point.cgg_density
+        if abs(updated - cin) <= 1e-9 * updated:
+            return beta, updated, gbw, gm1, id1
+        cin = updated
+    raise SizingError("beta and the pair's gate capacitance do not converge")
+
+
+# OFFSET
+
+def vt_slope(device, width, length):
+    slope = VT_SLOPE[device]
+    if device == "nfet_01v8":
+        # The kit scales the nfet_01v8 mismatch term with its geometry
+        # factors on delvto, the pfet_01v8 term is added unscaled.
+        slope *= ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965)
+                  * (0.001 * 56 / (width * length) + 0.999))
+    return slope
+
+
+def pair_sigma(sized):
+    shape = sized.geometry()
+    area = shape.width * shape.length
+    return math.sqrt(2.0) * vt_slope(sized.device, shape.width, shape.length) / math.sqrt(area)
+
+
+# SIZING
+
+def size(ts, error, pm_deg, tables):
+    n = settling_model.coefficient(error, pm_deg=pm_deg)
+    mos = {"pfet_01v8": tables["pfet_01v8"], "nfet_01v8": tables["nfet_01v8"]}
+
+    beta, cin, gbw, gm1, id1 = first_stage(n, ts, mos["pfet_01v8"])
+    wt = beta * gbw
+    p2 = settling_model.pole_ratio(pm_deg) * wt
+    c2 = LOAD_CAP + OUTPUT_WIRE_CAP + SAMPLE_CAP * (1.0 - beta)
+    driver = KEYS["drv"]
+    gm2, c1 = second_stage(p2, c2, mos[driver.device].point(driver.length, driver.gm_id))
+    i2 = gm2 / driver.gm_id
+
+    currents = {"id1": id1, "tail": 2.0 * id1, "load": LOAD_CURRENT,
+                "sink": id1 + LOAD_CURRENT, "i2": i2}
+    pair_l = round(pair_length(mos["pfet_01v8"], KEYS["pair"].gm_id, id1), 2)
+    devices = {}
+    for name, key in KEYS.items():
+        length = pair_l if key.length is None else key.length
+        point = mos[key.device].point(length, key.gm_id)
+        current = currents[key.current]
+        devices[name] = Sized(name, key.device, length, point.width(current), current, point)
+    pair_area = devices["pair"].geometry().width * pair_l
+    if not PAIR_AREA_RANGE[0] <= pair_area <= PAIR_AREA_RANGE[1]:
+        raise SizingError(f"pair W L of {pair_area:.1f} um2 is outside "
+                          f"{PAIR_AREA_RANGE[0]:g} to {PAIR_AREA_RANGE[1]:g} um2")
+
+    rc = 1.0 / gm2
+    rc_length = round(tables["res_high_po"].length(rc), 2)
+    effective_side = math.sqrt(MILLER_CAP / MIM_AREA_CAP)
+    cc_side = round(effective_side - MIM_DW, 2)
+
+    parts = {"pair": pair_sigma(devices["pair"]),
+             "sink": devices["sink"].gm / gm1 * pair_sigma(devices["sink"]),
+             "pload": devices["pload"].gm / gm1 * pair_sigma(devices["pload"])}
+    offset = math.sqrt(sum(value * value for value in parts.values())) / beta
+
+    return Design(ts, error, pm_deg, n, beta, cin, gbw, wt, p2, gm1, id1, gm2, i2,
+                  c1, c2, rc, rc_length, cc_side, devices, offset, parts)
+
+
+# NETLIST WRITER
+
+TAG = re.compile(r"\$\s*size:(\S*)")
+TAG_FORM = re.compile(r"^([a-z0-9_]+)(?:\*(\S+)|@(\S+))?$")
+KIT_DEVICE = re.compile(r"^sky130_fd_pr__(\w+)$", re.IGNORECASE)
+PARAMETER = re.compile(r"(?<![\w.])(W|L|nf|ad|as|pd|ps)(\s*=\s*)(\{[^}]*\}|'[^']*'|[^\s=]+)",
+                       re.IGNORECASE)
+
+
+def tag_parameters(design, tag, device):
+    match = TAG_FORM.match(tag)
+    if not match:
+        raise SizingError(f"malformed tag size:{tag}")
+    name, factor, current = match.groups()
+
+    if name in PASSIVES:
+        if factor or current:
+            raise SizingError(f"size:{name} takes no factor or current")
+        if device != PASSIVES[name]:
+            raise SizingError(f"size:{name} is on a {device} line, not {PASSIVES[name]}")
+        if name == "cc":
+            return {"W": dimension(design.cc_side), "L": dimension(design.cc_side)}
+        return {"L": dimension(design.rc_length)}
+
+    if name not in KEYS:
+        raise SizingError(f"unknown size key {name!r}")
+    sized = design.devices[name]
+    if device != sized.device:
+        raise SizingError(f"size:{name} is on a {device} line, not {sized.device}")
+    scale = 1.0
+    try:
+        if factor:
+            scale = float(factor)
+        elif current:
+            scale = spice_number(current) / sized.current
+    except ValueError:
+        raise SizingError(f"malformed tag size:{tag}")
+    if scale <= 0.0:
+        raise SizingError(f"size:{tag} must scale by a positive amount")
+    return sized.geometry(scale).parameters()
+
+
+def rewrite_line(line, design):
+    body = line.rstrip("\r\n")
+    ending = line[len(body):]
+    tag = TAG.search(body)
+    dollar = body.index("$")
+    device_text, comment = body[:dollar], body[dollar:]
+
+    tokens = device_text.split()
+    if not tokens or tokens[0][0] not in "xX":
+        raise SizingError("size tag on a line that is not a kit device instance")
+    models = [KIT_DEVICE.match(token) for token in tokens]
+    models = [match.group(1).lower() for match in models if match]
+    if len(models) != 1:
+        raise SizingError("size tag on a line without exactly one kit device")
+    values = tag_parameters(design, tag.group(1), models[0])
+
+    if models[0] == "res_high_po":
+        widths = [spice_value(match.group(3)) for match in PARAMETER.finditer(device_text)
+                  if match.group(1).lower() == "w"]
+        if len(widths) != 1 or widths[0] is None or not math.isclose(widths[0], RC_WIDTH):
+            raise SizingError(f"size:rc needs W={RC_WIDTH:g}, the width of the resistor table")
+
+    wanted = {name.lower(): value for name, value in values.items()}
+    seen = set()
+
+    def substitute(match):
+        name = match.group(1).lower()
+        if name not in wanted:
+            return match.group(0)
+        seen.add(name)
+        return f"{match.group(1)}{match.group(2)}{wanted[name]}"
+
+    rewritten = PARAMETER.sub(substitute, device_text)
+    stripped = rewritten.rstrip()
+    gap = rewritten[len(stripped):] or " "
+    extra = [f"{name}={value}" for name, value in values.items() if name.lower() not in seen]
+    if extra:
+        stripped += " " + " ".join(extra)
+    return stripped + gap + comment + ending
+
+
+def spice_value(text):
+    try:
+        return spice_number(text)
+    except ValueError:
+        return None
+
+
+def rewrite_text(text, design, name):
+    lines = text.splitlines(keepends=True)
+    output = []
+    changes = []
+    for index, line in enumerate(lines):
+        stripped = line.lstrip()
+        if not TAG.search(line) or stripped.startswith("*"):
+            output.append(line)
+            continue
+        where = f"{name}:{index + 1}"
+        following = lines[index + 1].lstrip() if index + 1 < len(lines) else ""
+        if stripped.startswith("+") or following.startswith("+"):
+            raise SizingError(f"{where}: a tagged device must sit on one line, "
+                              f"without + continuations")
+        try:
+            new = rewrite_line(line, design)
+        except SizingError as error:
+            raise SizingError(f"{where}: {error}") from None
+        if new != line:
+            changes.append((index + 1, new.rstrip("\r\n")))
+        output.append(new)
+    return "".join(output), changes
+
+
+def rewrite_files(paths, design):
+    updates = []
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise SizingError(f"{path}: no such netlist")
+        text = path.read_text()
+        new, changes = rewrite_text(text, design, str(path))
+        updates.append((path, new, changes))
+
+    # Every file is checked before the first one is written.
+    for path, new, changes in updates:
+        if changes:
+            path.write_text(new)
+    return [(path, changes) for path, _, changes in updates]
+
+
+# REPORT
+
+def engineering(value, unit):
+    prefixes = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"),
+                (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")]
+    for scale, prefix in prefixes:
+        if abs(value) >= scale:
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value:.4g} {unit}"
+
+
+def report(design):
+    rows = [
+        ("n", f"{design.n:.4g}", f"ESS {design.error * 100:g} %, PM {design.pm_deg:g} deg"),
+        ("beta", f"{design.beta:.4g}", f"Cin {engineering(design.cin, 'F')}"),
+        ("GBW", f"{design.gbw:.4g} rad/s", f"{design.gbw / 2 / math.pi / 1e6:.4g} MHz, "
+                                          f"t_s {engineering(design.ts, 's')}"),
+        ("w_t", f"{design.wt:.4g} rad/s", "beta GBW"),
+        ("p2", f"{design.p2:.4g} rad/s", f"{design.p2 / design.wt:.4g} w_t"),
+        ("gm1", engineering(design.gm1, "S"), "GBW Cc"),
+        ("I_D1", engineering(design.id1, "A"), f"tail {engineering(2 * design.id1, 'A')}"),
+        ("gm2", engineering(design.gm2, "S"), "per side"),
+        ("I2", engineering(design.i2, "A"), "per side"),
+        ("C1", engineering(design.c1, "F"), "driver cgg and wiring"),
+        ("C2", engineering(design.c2, "F"), "load, wiring and Cs (1 - beta)"),
+        ("Rc", f"{design.rc:.4g} Ohm", f"res_high_po W {RC_WIDTH:g} L {dimension(design.rc_length)} um"),
+        ("Cc", engineering(MILLER_CAP, "F"),
+         f"cap_mim_m3_1 {dimension(design.cc_side)} um square, "
+         f"{MIM_AREA_CAP * 1e15:g} fF/um2 on (W + {MIM_DW:g}) (L + {MIM_DW:g})"),
+    ]
+    lines = [f"{name:<6} {value:<16} {note}" for name, value, note in rows]
+    lines.append("")
+    lines.append(f"{'key':<6} {'device':<10} {'L um':>6} {'W um':>8} {'nf':>3} "
+                 f"{'I':>9} {'gm/ID':>6} {'V_GS':>6}")
+    for name, sized in design.devices.items():
+        shape = sized.geometry()
+        lines.append(f"{name:<6} {sized.device:<10} {dimension(shape.length):>6} "
+                     f"{dimension(shape.width):>8} {shape.fingers:>3} "
+                     f"{engineering(sized.current, 'A'):>9} {sized.point.gm_id:>6.3g} "
+                     f"{sized.point.vgs:>6.3f}")
+    lines.append("")
+    parts = ", ".join(f"{name} {value * 1e3:.3g} mV" for name, value in design.offset_parts.items())
+    lines.append(f"offset sigma estimate {design.offset * 1e3:.3g} mV at the output "
+                 f"(input-referred {parts})")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m portage_hold.size",
+                                     description="settling-time sizing of the OTA")
+    parser.add_argument("--ts", required=True, help="settling time, e.g. 30n")
+    parser.add_argument("--ess", required=True, help="small-signal error in percent")
+    parser.add_argument("--pm", required=True, help="phase margin in degrees")
+    parser.add_argument("--tables", type=Path, default=gmid.TABLE_DIR)
+    parser.add_argument("netlists", nargs="*")
+    args = parser.parse_args(argv)
+
+    try:
+        ts, ess, pm = (spice_number(value) for value in (args.ts, args.ess, args.pm))
+        if ts <= 0.0 or not 0.0 < ess < 100.0 or not 0.0 < pm <= 90.0:
+            raise ValueError("need t_s > 0, 0 < ESS < 100 % and 0 < PM <= 90 deg")
+        design = size(ts, ess / 100.0, pm, gmid.load_tables(args.tables))
+        print(report(design))
+        results = rewrite_files(args.netlists, design)
+    except (SizingError, gmid.TableError, ValueError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+
+    print("")
+    for path, changes in results:
+        if not changes:
+            print(f"{path}: unchanged")
+        for line_number, text in changes:
+            print(f"{path}:{line_number}: {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

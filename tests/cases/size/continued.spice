@@ -1,0 +1,3 @@
+* continued device line
+XM1 d g s b sky130_fd_pr__pfet_01v8 $ size:tail
++ L=2 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
