@@ -2,45 +2,45 @@
 .subckt th_bias vdd vss ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref
 
 * REFERENCE AND NMOS SINK BIAS
-XMrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.41 nf=2 ad=1.569 as=1.569 pd=11.98 ps=11.98 $ size:sink@10u  diode at the fold-sink density, so vbn copies its V_GS
-XMbn1d vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.41 nf=2 ad=1.569 as=1.569 pd=11.98 ps=11.98 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
-XMbn2 vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.41 nf=2 ad=1.569 as=1.569 pd=11.98 ps=11.98 $ size:sink@10u  feeds the PMOS diode
+XMrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  diode at the fold-sink density, so vbn copies its V_GS
+XMbn1d vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
+XMbn2 vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  feeds the PMOS diode
 
 * PMOS SOURCE BIAS
-XMbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.42 nf=2 ad=3.022 as=3.022 pd=22 ps=22 $ size:tail@10u  diode at the tail and load density
-XMbp3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.42 nf=2 ad=3.022 as=3.022 pd=22 ps=22 $ size:tail@10u  closes the vbn branch
+XMbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  diode at the tail and load density
+XMbp3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  closes the vbn branch
 
 * NMOS CASCODE BIAS
 * The bottom device runs in triode at the cascode gate voltage, which puts the fold nodes about
 * 0.1 V above the sink saturation voltage and tracks the nfet threshold.
-XMbp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.42 nf=2 ad=3.022 as=3.022 pd=22 ps=22 $ size:tail@10u  10 uA into the cascode bias stack
-XMbnc vbnc vbnc nbcx vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.67 nf=2 ad=0.7743 as=0.7743 pd=6.5 ps=6.5 $ size:ncasc@10u  cascode replica at the cascode density
+XMbp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  10 uA into the cascode bias stack
+XMbnc vbnc vbnc nbcx vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.58 nf=2 ad=0.7482 as=0.7482 pd=6.32 ps=6.32 $ size:ncasc@10u  cascode replica at the cascode density
 XMbnt nbcx vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode device, W/L set for a 0.35 V fold level at tt
 
 * PMOS CASCODE BIAS
-XMbn5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.41 nf=2 ad=1.569 as=1.569 pd=11.98 ps=11.98 $ size:sink@10u  10 uA out of the cascode bias stack
-XMbpc vbpc vbpc pbcx vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.75 nf=2 ad=2.248 as=2.248 pd=16.66 ps=16.66 $ size:pcasc@10u  cascode replica at the cascode density
+XMbn5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the cascode bias stack
+XMbpc vbpc vbpc pbcx vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.53 nf=2 ad=2.184 as=2.184 pd=16.22 ps=16.22 $ size:pcasc@10u  cascode replica at the cascode density
 XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode device, W/L set for 0.35 V across the loads at tt
 
 * INPUT COMMON MODE
 * A tail replica slightly starved by its sink plus a poly drop sets the replica pair's source one
 * tail saturation voltage and a margin below vdd, so vcmi follows the pair threshold.
-XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.42 nf=2 ad=3.022 as=3.022 pd=22 ps=22 $ size:tail@10u  tail replica
+XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  tail replica
 XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=50 $ about 11 kOhm, the 50 mV margin and triode shortfall of the replica
-XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.6 W=13.7 nf=2 ad=3.973 as=3.973 pd=28.56 ps=28.56 $ size:pair@10u  pair replica with its well on its source
-XMcmn vcmi vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.49 nf=2 ad=1.882 as=1.882 pd=14.14 ps=14.14 $ size:sink@12u  draws 20% more than the replica tail gives, so the tail replica sits at the edge of saturation
+XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.65 W=14.01 nf=2 ad=4.063 as=4.063 pd=29.18 ps=29.18 $ size:pair@10u  pair replica with its well on its source
+XMcmn vcmi vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.43 nf=2 ad=1.865 as=1.865 pd=14.02 ps=14.02 $ size:sink@12u  draws 20% more than the replica tail gives, so the tail replica sits at the edge of saturation
 
 * OUTPUT COMMON MODE
 XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in the divider
 XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 
 * CMFB REFRESH LEVELS
-XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.42 nf=2 ad=3.022 as=3.022 pd=22 ps=22 $ size:tail@10u  feeds the driver replica
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.8 nf=2 ad=0.522 as=0.522 pd=4.76 ps=4.76 $ size:drv@10u  driver replica at the driver density sets the o1 level
-XMbn6 vbp2ref vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.41 nf=2 ad=1.569 as=1.569 pd=11.98 ps=11.98 $ size:sink@10u  10 uA out of the source replica
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2.1 nf=2 ad=0.609 as=0.609 pd=5.36 ps=5.36 $ size:psrc@10u  current-source replica at its density
-XMbp6 vbn1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.42 nf=2 ad=3.022 as=3.022 pd=22 ps=22 $ size:tail@10u  feeds the sink replica
-XMn1r vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.41 nf=2 ad=1.569 as=1.569 pd=11.98 ps=11.98 $ size:sink@10u  own sink replica keeps switch kicks off vbn
+XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  feeds the driver replica
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.69 nf=2 ad=0.4901 as=0.4901 pd=4.54 ps=4.54 $ size:drv@10u  driver replica at the driver density sets the o1 level
+XMbn6 vbp2ref vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the source replica
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ size:psrc@10u  current-source replica at its density
+XMbp6 vbn1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  feeds the sink replica
+XMn1r vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  own sink replica keeps switch kicks off vbn
 
 * DECOUPLING
 XCdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF on every reference
