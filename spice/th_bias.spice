@@ -23,12 +23,12 @@ XMbpc vbpc vbpc pbcx vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.53 nf=2 ad=2.184 as=2
 XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode device, W/L set for 0.35 V across the loads at tt
 
 * INPUT COMMON MODE
-* A tail replica slightly starved by its sink plus a poly drop sets the replica pair's source one
+* A tail replica pushed into triode by its sink plus a poly drop sets the replica pair's source one
 * tail saturation voltage and a margin below vdd, so vcmi follows the pair threshold.
 XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  tail replica
-XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=50 $ about 11 kOhm, the 50 mV margin and triode shortfall of the replica
+XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=85 $ about 20 kOhm, puts the replica source 0.28 V below vdd, the tail V_dsat plus 60 mV
 XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.65 W=14.01 nf=2 ad=4.063 as=4.063 pd=29.18 ps=29.18 $ size:pair@10u  pair replica with its well on its source
-XMcmn vcmi vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.43 nf=2 ad=1.865 as=1.865 pd=14.02 ps=14.02 $ size:sink@12u  draws 20% more than the replica tail gives, so the tail replica sits at the edge of saturation
+XMcmn vcmi vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V
 
 * OUTPUT COMMON MODE
 XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in the divider
