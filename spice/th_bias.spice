@@ -36,9 +36,9 @@ XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 
 * CMFB REFRESH LEVELS
 XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  feeds the driver replica
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.69 nf=2 ad=0.4901 as=0.4901 pd=4.54 ps=4.54 $ size:drv@10u  driver replica at the driver density sets the o1 level
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.26 nf=2 ad=0.6554 as=0.6554 pd=5.68 ps=5.68 $ size:drv@13.4u  driver replica; its narrow fingers and lower V_DS need the width of 13.4 uA to set o1 for the design current at a 0.9 V drain
 XMbn6 vbp2ref vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the source replica
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ size:psrc@10u  current-source replica at its density
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.03 nf=2 ad=0.2987 as=0.2987 pd=3.22 ps=3.22 $ size:psrc@5.15u  current-source replica; a diode at V_SD 1.2 V with narrow fingers, so the width of 5.15 uA matches the source at 0.9 V
 XMbp6 vbn1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  feeds the sink replica
 XMn1r vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  own sink replica keeps switch kicks off vbn
 

@@ -10,10 +10,10 @@ XMinn foldn inn tail tail sky130_fd_pr__pfet_01v8 L=0.65 W=136.43 nf=8 ad=39.56 
 
 * FOLD SINKS
 * A quarter of each sink takes its gate from loop 1 of the common-mode feedback.
-XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=57.18 nf=4 ad=16.58 as=16.58 pd=116.7 ps=116.7 $ size:sink*0.75  V_dsat near 0.25 V so it stays saturated under o1, WL above 300 um2 with its partner
-XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=19.06 nf=2 ad=5.527 as=5.527 pd=39.28 ps=39.28 $ size:sink*0.25  common-mode share, same density as the main sink
-XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=57.18 nf=4 ad=16.58 as=16.58 pd=116.7 ps=116.7 $ size:sink*0.75  matched to XMsinkp
-XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=19.06 nf=2 ad=5.527 as=5.527 pd=39.28 ps=39.28 $ size:sink*0.25  matched to XMsinkcp
+XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=54.89 nf=4 ad=15.92 as=15.92 pd=112.1 ps=112.1 $ size:sink*0.72  V_dsat near 0.25 V so it stays saturated under o1, WL above 200 um2 for offset
+XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 10% of the sink current, short and narrow so its gate stays small beside the 50 fF sense capacitors
+XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=54.89 nf=4 ad=15.92 as=15.92 pd=112.1 ps=112.1 $ size:sink*0.72  matched to XMsinkp
+XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMsinkcp
 
 * CASCODES
 XMncp o1p vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=11.62 nf=2 ad=3.37 as=3.37 pd=24.4 ps=24.4 $ size:ncasc  gm/ID 14, low V_dsat under o1
