@@ -35,7 +35,10 @@ XCloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * START AT THE BIAS POINT
-.ic v(xdut.xota.vcmfb1)=0.79 v(xdut.xota.vcmfb2)=0.63 v(voutp)={vdd/2} v(voutn)={vdd/2}
+* o1 starts one refresh difference (vo1ref - vbn1ref) from vcmfb1, as loop 1 holds it, because a
+* wrong charge on its sense capacitors takes many periods to refresh away.
+.ic v(xdut.xota.o1p)=0.76 v(xdut.xota.o1n)=0.76 v(xdut.xota.vcmfb1)=0.80 v(xdut.xota.vcmfb2)=0.56
++ v(voutp)={vdd/2} v(voutn)={vdd/2}
 
 .control
 save v(phi2) v(voutp) v(voutn) v(srcp) v(srcn)

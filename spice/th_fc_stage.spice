@@ -9,11 +9,11 @@ XMinp foldp inp tail tail sky130_fd_pr__pfet_01v8 L=0.65 W=136.43 nf=8 ad=39.56 
 XMinn foldn inn tail tail sky130_fd_pr__pfet_01v8 L=0.65 W=136.43 nf=8 ad=39.56 as=39.56 pd=277.5 ps=277.5 $ size:pair  matched to XMinp
 
 * FOLD SINKS
-* A quarter of each sink takes its gate from loop 1 of the common-mode feedback.
-XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=54.89 nf=4 ad=15.92 as=15.92 pd=112.1 ps=112.1 $ size:sink*0.72  V_dsat near 0.25 V so it stays saturated under o1, WL above 200 um2 for offset
-XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 10% of the sink current, short and narrow so its gate stays small beside the 50 fF sense capacitors
-XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=54.89 nf=4 ad=15.92 as=15.92 pd=112.1 ps=112.1 $ size:sink*0.72  matched to XMsinkp
-XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMsinkcp
+* A quarter of each sink current takes its gate from loop 1 of the common-mode feedback.
+XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=46.51 nf=4 ad=13.49 as=13.49 pd=95.34 ps=95.34 $ size:sink*0.61  V_dsat near 0.25 V so it stays saturated under o1, WL above 200 um2 for offset
+XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ a quarter of the sink current on a short device, so loop 1 outweighs the positive common-mode path through the sampling capacitors in hold while its gate stays near the 50 fF sense capacitors
+XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=46.51 nf=4 ad=13.49 as=13.49 pd=95.34 ps=95.34 $ size:sink*0.61  matched to XMsinkp
+XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ matched to XMsinkcp
 
 * CASCODES
 XMncp o1p vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=11.62 nf=2 ad=3.37 as=3.37 pd=24.4 ps=24.4 $ size:ncasc  gm/ID 14, low V_dsat under o1
