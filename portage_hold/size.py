@@ -270,6 +270,7 @@ def size(ts, error, pm_deg, tables):
 TAG = re.compile(r"\$\s*size:(\S*)")
 TAG_FORM = re.compile(r"^([a-z0-9_]+)(?:\*(\S+)|@(\S+))?$")
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__(\w+)$", re.IGNORECASE)
+MULTIPLIER = re.compile(r"(?<![\w.])(m|mult)\s*=", re.IGNORECASE)
 PARAMETER = re.compile(r"(?<![\w.])(W|L|nf|ad|as|pd|ps)(\s*=\s*)(\{[^}]*\}|'[^']*'|[^\s=]+)",
                        re.IGNORECASE)
 
@@ -302,8 +303,8 @@ def tag_parameters(design, tag, device):
             scale = spice_number(current) / sized.current
     except ValueError:
         raise SizingError(f"malformed tag size:{tag}")
-    if scale <= 0.0:
-        raise SizingError(f"size:{tag} must scale by a positive amount")
+    if not (math.isfinite(scale) and scale > 0.0):
+        raise SizingError(f"size:{tag} must scale by a positive, finite amount")
     return sized.geometry(scale).parameters()
 
 
@@ -322,6 +323,10 @@ def rewrite_line(line, design):
     if len(models) != 1:
         raise SizingError("size tag on a line without exactly one kit device")
     values = tag_parameters(design, tag.group(1), models[0])
+
+    # Copies made with m share one mismatch draw and carry m times the sized current.
+    if MULTIPLIER.search(device_text):
+        raise SizingError("size tag on a line with m=, which would multiply the sized current")
 
     if models[0] == "res_high_po":
         widths = [spice_value(match.group(3)) for match in PARAMETER.finditer(device_text)
@@ -384,7 +389,10 @@ def rewrite_files(paths, design):
     for path in map(Path, paths):
         if not path.is_file():
             raise SizingError(f"{path}: no such netlist")
-        text = path.read_text()
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise SizingError(f"{path}: unreadable netlist ({error})") from None
         new, changes = rewrite_text(text, design, str(path))
         updates.append((path, new, changes))
 

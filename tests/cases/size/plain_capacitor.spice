@@ -1,0 +1,2 @@
+* tag on an ideal capacitor
+Cc o1p mid 3p $ size:cc
