@@ -61,7 +61,7 @@ Rpin2n pin2n vcmfb2 1G
 * The hold loop through the sampling capacitors has a second, latched DC solution with the
 * tail cut off, so the operating point starts from the nominal levels.
 .nodeset v(o1p)=0.76 v(o1n)=0.76 v(vcmfb1)=0.80 v(vcmfb2)=0.56 v(yp)={vdd/2} v(yn)={vdd/2}
-+ v(outp)={vdd/2} v(outn)={vdd/2} v(sump)=0.46 v(sumn)=0.46
++ v(outp)={vdd/2} v(outn)={vdd/2} v(sump)=0.39 v(sumn)=0.39
 .ic v(o1p)=0.76 v(o1n)=0.76 v(vcmfb1)=0.80 v(vcmfb2)=0.56 v(yp)={vdd/2} v(yn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
