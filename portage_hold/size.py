@@ -18,7 +18,7 @@ MILLER_CAP = 3e-12
 LOAD_CAP = 1e-12
 OUTPUT_WIRE_CAP = 0.1e-12
 O1_WIRE_CAP = 50e-15
-LOAD_CURRENT = 45e-6
+PM_SPREAD = (6.0, 2.0)         # deg below and above the design margin that the corners reach
 PAIR_AREA = 90.0               # um2 per device
 PAIR_AREA_RANGE = (80.0, 100.0)
 RC_WIDTH = 1.41
@@ -46,7 +46,7 @@ class Key:
 KEYS = {
     "pair": Key("pfet_01v8", None, 2.0 / V_EFF, "id1"),
     "tail": Key("pfet_01v8", 2.0, 8.0, "tail"),
-    "pload": Key("pfet_01v8", 2.0, 8.0, "load"),
+    "pload": Key("pfet_01v8", 4.0, 8.0, "load"),
     "pcasc": Key("pfet_01v8", 0.5, 12.0, "load"),
     "sink": Key("nfet_01v8", 4.0, 8.0, "sink"),
     "ncasc": Key("nfet_01v8", 0.5, 14.0, "load"),
@@ -225,8 +225,14 @@ def pair_sigma(sized):
 
 # SIZING
 
+def worst_coefficient(error, pm_deg):
+    margins = [pm_deg - PM_SPREAD[0] + step * 0.25
+               for step in range(int(round((PM_SPREAD[0] + PM_SPREAD[1]) / 0.25)) + 1)]
+    return max(settling_model.coefficient(error, pm_deg=margin) for margin in margins)
+
+
 def size(ts, error, pm_deg, tables):
-    n = settling_model.coefficient(error, pm_deg=pm_deg)
+    n = worst_coefficient(error, pm_deg)
     mos = {"pfet_01v8": tables["pfet_01v8"], "nfet_01v8": tables["nfet_01v8"]}
 
     beta, cin, gbw, gm1, id1 = first_stage(n, ts, mos["pfet_01v8"])
@@ -237,8 +243,7 @@ def size(ts, error, pm_deg, tables):
     gm2, c1 = second_stage(p2, c2, mos[driver.device].point(driver.length, driver.gm_id))
     i2 = gm2 / driver.gm_id
 
-    currents = {"id1": id1, "tail": 2.0 * id1, "load": LOAD_CURRENT,
-                "sink": id1 + LOAD_CURRENT, "i2": i2}
+    currents = {"id1": id1, "tail": 2.0 * id1, "load": id1, "sink": 2.0 * id1, "i2": i2}
     pair_l = round(pair_length(mos["pfet_01v8"], KEYS["pair"].gm_id, id1), 2)
     devices = {}
     for name, key in KEYS.items():

@@ -27,7 +27,7 @@ XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=
 * tail saturation voltage and a margin below vdd, so vcmi follows the pair threshold.
 XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  tail replica
 XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=130 $ about 30 kOhm, leaves the tail 0.12 V above V_dsat at tt, where its low output conductance keeps the hold common-mode path weak
-XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.65 W=14.01 nf=2 ad=4.063 as=4.063 pd=29.18 ps=29.18 $ size:pair@10u  pair replica with its well on its source
+XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.61 W=13.21 nf=2 ad=3.831 as=3.831 pd=27.58 ps=27.58 $ size:pair@10u  pair replica with its well on its source
 XMcmn vcmi vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V
 
 * OUTPUT COMMON MODE

@@ -4,26 +4,26 @@
 * TAIL AND INPUT PAIR
 * The pair is regular pfet_01v8 for its 5.86 mV um mismatch slope, so its wells sit on the
 * common source to keep the threshold near 1.0 V and the tail out of triode.
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=201.03 nf=12 ad=58.3 as=58.3 pd=409 ps=409 $ size:tail  gm/ID 8, long for output resistance and match to the bias diode
-XMinp foldp inp tail tail sky130_fd_pr__pfet_01v8 L=0.65 W=136.43 nf=8 ad=39.56 as=39.56 pd=277.5 ps=277.5 $ size:pair  gm/ID 13.3 (V_eff 0.15 V), WL near 90 um2 for offset
-XMinn foldn inn tail tail sky130_fd_pr__pfet_01v8 L=0.65 W=136.43 nf=8 ad=39.56 as=39.56 pd=277.5 ps=277.5 $ size:pair  matched to XMinp
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=231.67 nf=12 ad=67.18 as=67.18 pd=470.3 ps=470.3 $ size:tail  gm/ID 8, long for output resistance and match to the bias diode
+XMinp foldp inp tail tail sky130_fd_pr__pfet_01v8 L=0.61 W=148.18 nf=8 ad=42.97 as=42.97 pd=301 ps=301 $ size:pair  gm/ID 13.3 (V_eff 0.15 V), WL near 90 um2 for offset
+XMinn foldn inn tail tail sky130_fd_pr__pfet_01v8 L=0.61 W=148.18 nf=8 ad=42.97 as=42.97 pd=301 ps=301 $ size:pair  matched to XMinp
 
 * FOLD SINKS
 * A quarter of each sink current takes its gate from loop 1 of the common-mode feedback.
-XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=46.51 nf=4 ad=13.49 as=13.49 pd=95.34 ps=95.34 $ size:sink*0.61  V_dsat near 0.25 V so it stays saturated under o1, WL above 200 um2 for offset
-XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ a quarter of the sink current on a short device, so loop 1 outweighs the positive common-mode path through the sampling capacitors in hold while its gate stays near the 50 fF sense capacitors
-XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=46.51 nf=4 ad=13.49 as=13.49 pd=95.34 ps=95.34 $ size:sink*0.61  matched to XMsinkp
-XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ matched to XMsinkcp
+XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=70.42 nf=4 ad=20.42 as=20.42 pd=143.2 ps=143.2 $ size:sink*0.586  V_dsat near 0.25 V so it stays saturated under o1, WL near 280 um2 for offset
+XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.55 nf=1 ad=2.48 as=2.48 pd=17.68 ps=17.68 $ a quarter of the sink current on a short device, so loop 1 outweighs the positive common-mode path through the sampling capacitors in hold while its gate stays near the 50 fF sense capacitors
+XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=70.42 nf=4 ad=20.42 as=20.42 pd=143.2 ps=143.2 $ size:sink*0.586  matched to XMsinkp
+XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.55 nf=1 ad=2.48 as=2.48 pd=17.68 ps=17.68 $ matched to XMsinkcp
 
 * CASCODES
-XMncp o1p vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=11.62 nf=2 ad=3.37 as=3.37 pd=24.4 ps=24.4 $ size:ncasc  gm/ID 14, low V_dsat under o1
-XMncn o1n vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=11.62 nf=2 ad=3.37 as=3.37 pd=24.4 ps=24.4 $ size:ncasc  matched to XMncp
-XMpcp o1p vbpc loadp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=33.91 nf=2 ad=9.834 as=9.834 pd=68.98 ps=68.98 $ size:pcasc  gm/ID 12
-XMpcn o1n vbpc loadn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=33.91 nf=2 ad=9.834 as=9.834 pd=68.98 ps=68.98 $ size:pcasc  matched to XMpcp
+XMncp o1p vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=28.97 nf=2 ad=8.401 as=8.401 pd=59.1 ps=59.1 $ size:ncasc  gm/ID 14, low V_dsat under o1
+XMncn o1n vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=28.97 nf=2 ad=8.401 as=8.401 pd=59.1 ps=59.1 $ size:ncasc  matched to XMncp
+XMpcp o1p vbpc loadp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=84.54 nf=6 ad=24.52 as=24.52 pd=172.6 ps=172.6 $ size:pcasc  gm/ID 12
+XMpcn o1n vbpc loadn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=84.54 nf=6 ad=24.52 as=24.52 pd=172.6 ps=172.6 $ size:pcasc  matched to XMpcp
 
 * LOADS
-XMldp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=46.46 nf=4 ad=13.47 as=13.47 pd=95.24 ps=95.24 $ size:pload  gm/ID 8, gm near 0.25 gm1 keeps its offset share small
-XMldn loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=46.46 nf=4 ad=13.47 as=13.47 pd=95.24 ps=95.24 $ size:pload  matched to XMldp
+XMldp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=231.99 nf=12 ad=67.28 as=67.28 pd=470.9 ps=470.9 $ size:pload  gm/ID 8 at the pair current, so the fold slews alike both ways; L 4 for offset
+XMldn loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=231.99 nf=12 ad=67.28 as=67.28 pd=470.9 ps=470.9 $ size:pload  matched to XMldp
 
 * O1 EQUALISER
 * Shorting o1p to o1n in track keeps the open first stage from storing A1 times its offset on

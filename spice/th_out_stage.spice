@@ -2,18 +2,18 @@
 .subckt th_out_stage vdd vss o1p o1n voutp voutn vcmfb2
 
 * DRIVERS
-XMdrp voutp o1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=23.66 nf=2 ad=6.861 as=6.861 pd=48.48 ps=48.48 $ size:drv  gm2 near 2.4 mS at gm/ID 12 for the second pole
-XMdrn voutn o1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=23.66 nf=2 ad=6.861 as=6.861 pd=48.48 ps=48.48 $ size:drv  matched to XMdrp
+XMdrp voutp o1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=27.55 nf=2 ad=7.989 as=7.989 pd=56.26 ps=56.26 $ size:drv  gm2 near 2 mS at gm/ID 12 for the second pole
+XMdrn voutn o1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=27.55 nf=2 ad=7.989 as=7.989 pd=56.26 ps=56.26 $ size:drv  matched to XMdrp
 
 * CURRENT SOURCES
-XMsrp voutp vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.94 nf=2 ad=8.103 as=8.103 pd=57.04 ps=57.04 $ size:psrc  gm/ID 7 keeps gm_p/gm2 near 0.6 for noise
-XMsrn voutn vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.94 nf=2 ad=8.103 as=8.103 pd=57.04 ps=57.04 $ size:psrc  matched to XMsrp
+XMsrp voutp vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32.53 nf=2 ad=9.434 as=9.434 pd=66.22 ps=66.22 $ size:psrc  gm/ID 7 keeps gm_p/gm2 near 0.6 for noise
+XMsrn voutn vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32.53 nf=2 ad=9.434 as=9.434 pd=66.22 ps=66.22 $ size:psrc  matched to XMsrp
 
 * MILLER COMPENSATION
 * The bottom plate (c1) faces the low-impedance output to keep its substrate capacitance off o1.
-XRcp o1p zp vss sky130_fd_pr__res_high_po W=1.41 L=1.38 $ size:rc  near 1/gm2, moves the zero to high frequency
+XRcp o1p zp vss sky130_fd_pr__res_high_po W=1.41 L=1.01 $ size:rc  near 1/gm2, moves the zero to high frequency
 XCcp zp voutp sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 $ size:cc  3 pF per side for first-stage noise
-XRcn o1n zn vss sky130_fd_pr__res_high_po W=1.41 L=1.38 $ size:rc  matched to XRcp
+XRcn o1n zn vss sky130_fd_pr__res_high_po W=1.41 L=1.01 $ size:rc  matched to XRcp
 XCcn zn voutn sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 $ size:cc  matched to XCcp
 
 * WIRE LOADS
