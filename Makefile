@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CONFIG := signoff/portage_hold.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Sizing targets
+TS ?= 30n
+ESS ?= 0.05
+PM ?= 75
+
+# Bench conditions; TEMP and VDD default to the corner's own
+CORNER ?= tt
+TEMP ?=
+VDD ?=
+AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+
+.PHONY: size bench test switch step-mismatch diagram
+
+size:
+	$(PYTHON) -m portage_hold.size --ts $(TS) --ess $(ESS) --pm $(PM) spice/*.spice
+
+bench:
+	signoff sim $(CONFIG) step --corner $(CORNER) $(AT)
+
+test:
+	$(PYTHON) -m pytest -q tests
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+switch:
+	signoff sim $(CONFIG) switch --corner tt,ss_cold
+
+diagram:
+	$(PYTHON) scripts/block_diagram.py
+
+step-mismatch:
+	$(PYTHON) scripts/step_mismatch.py --corner $(CORNER)
