@@ -32,8 +32,8 @@ XMebn phi1eb phi1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.
 XMebp phi1eb phi1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ twice the nfet for even edges
 
 * LATE PHASE
-* Long-channel inverters delay phi1d behind phi1e by at least 0.3 ns at ff_hot, so the input
-* switches open only after the summing plates float.
+* Two long-channel inverters put the falling edge of phi1d 0.5 ns (ff_hot) to 0.9 ns (ss) after
+* that of phi1e, so the input switches open only after the summing plates float.
 XMd1n dly1 phi1e vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 XMd1p dly1 phi1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
 XMd2n dly2 dly1 vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
@@ -67,16 +67,17 @@ Cw_sumn sumn vss 10f $ wire
 .ends th_sampler
 
 * BOOTSTRAPPED INPUT SWITCH
-* The gate is held one boosted supply above the input while on, so the on-resistance barely
-* moves with the signal. The boosted nodes (boot, gate) reach the input plus VDD, but every
-* device keeps its gate-source, gate-drain and drain-source voltages within VDD.
+* While on, the gate sits about 0.9 VDD above the input, so the on-resistance barely moves with
+* the signal. The boosted nodes (boot, gate) reach the input plus VDD. Gate-source, gate-drain and
+* drain-source voltages stay within VDD apart from overshoots of up to 0.3 V for about 30 ps at
+* the clock edges.
 .subckt th_sampler_boot in out on onb vdd vss
 XMsw in gate out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ about 100 Ohm keeps the spread over the input range near 10 Ohm
 XCboot boot base sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 250 fF, several times the gate load so the boost stays near VDD
-XMbase base gate in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the capacitor base onto the input within a few 100 ps
+XMbase base gate in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the capacitor base onto the input within a few hundred ps
 XMbgnd base onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the base while the capacitor recharges
 XMchg vdd gate boot boot sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges the capacitor in the off phase, well on the boosted node
-XMtop boot pass gate boot sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moves the boost onto the gate within 0.3 ns
+XMtop boot pass gate boot sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moves the boost onto the gate in about 0.2 ns
 XMpoff pass on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XMtop off while the capacitor recharges
 XMpon pass on base vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts XMtop when the phase rises
 XMpkeep pass gate base vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps XMtop fully on at high inputs, where XMpon fades
@@ -92,7 +93,7 @@ XMn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 * FLIP SWITCH
 .subckt th_sampler_flip a b on onb vdd vss
 XMn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ carries the low half of the output range
-XMp a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ carries the high half, wide enough for 500 Ohm near 1.1 V
+XMp a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ carries the high half, about 330 Ohm at the tt peak near 1.1 V
 .ends th_sampler_flip
 
 * OUTPUT RESET SWITCH
