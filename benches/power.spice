@@ -1,0 +1,51 @@
+portage-hold power: supply current at 10 MS/s with full-scale samples
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/spice/th_bias.spice
+.include $ROOT/spice/th_fc_stage.spice
+.include $ROOT/spice/th_out_stage.spice
+.include $ROOT/spice/th_cmfb.spice
+.include $ROOT/spice/th_sampler.spice
+.include $ROOT/spice/th_ota.spice
+.include $ROOT/spice/th_top.spice
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+
+* PHASES
+Vphi1 phi1 0 PULSE(0 {vdd} 0 0.2n 0.2n 48.8n 100n)
+Vphi2 phi2 0 PULSE(0 {vdd} 50n 0.2n 0.2n 48.8n 100n)
+
+* INPUT
+* Samples alternate between +1.0 V and -1.0 V differential, and the input moves at 60 ns into
+* each period, while the input switches are open.
+Vsrcp srcp 0 PULSE({vdd/2+0.5} {vdd/2-0.5} 60n 1n 1n 99n 200n)
+Vsrcn srcn 0 PULSE({vdd/2-0.5} {vdd/2+0.5} 60n 1n 1n 99n 200n)
+Rsrcp srcp vinp 100
+Rsrcn srcn vinn 100
+
+* DEVICE UNDER TEST
+Xdut vdd 0 ibias phi1 phi2 vinp vinn voutp voutn th_top
+XCloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
+* START AT THE BIAS POINT
+.ic v(xdut.xota.o1p)=0.76 v(xdut.xota.o1n)=0.76 v(xdut.xota.vcmfb1)=0.80 v(xdut.xota.vcmfb2)=0.56
++ v(voutp)={vdd/2} v(voutn)={vdd/2}
+
+.control
+save v(vdd) i(vdd)
+tran 20p 600n
+
+* FIVE PERIODS AFTER ONE WARM-UP
+let supply_current = -i(vdd)
+meas tran idd_avg avg supply_current from=100n to=600n
+meas tran vdd_avg avg v(vdd) from=100n to=600n
+let idd_ua = idd_avg*1e6
+let p_mw = idd_avg*vdd_avg*1e3
+echo "idd_ua = $&idd_ua"
+echo "p_mw = $&p_mw"
+rusage time
+.endc
+.end
