@@ -13,15 +13,18 @@ TEMP ?=
 VDD ?=
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: size bench test switch step-mismatch diagram
+.PHONY: deps size bench test switch step-mismatch diagram
 
-size:
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+size: deps
 	$(PYTHON) -m portage_hold.size --ts $(TS) --ess $(ESS) --pm $(PM) spice/*.spice
 
 bench:
 	signoff sim $(CONFIG) step --corner $(CORNER) $(AT)
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 

@@ -110,7 +110,9 @@ save inp inn yp yn
 ac dec 10 10 1k
 let gain = (v(yp) - v(yn)) / (v(inp) - v(inn))
 let gain_db = db(gain[0])
+let gain_1k_db = db(gain[length(gain) - 1])
 echo "gain_db = $&gain_db"
+echo "# gain at 1 kHz $&gain_1k_db dB, for the loop gain of loop_dm over beta"
 rusage time
 .endc
 .end

@@ -44,7 +44,6 @@ XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 save v(phi2) v(voutp) v(voutn) v(srcp) v(srcn)
 tran 20p 603n
 write step.raw v(phi2) v(voutp) v(voutn) v(srcp) v(srcn)
-let cpu = 0
 rusage time
 .endc
 .end

@@ -55,14 +55,18 @@ review of the plan; S1 comes from a second reading of the plan and the specifica
      - serious
      - dcgain drives the OTA inside the hold configuration, from its differential input to its
        output at 10 Hz, and prints the pair's gate common mode.
-     - dcgain bench; its gain agrees with loop_dm's low-frequency loop gain over beta.
+     - dcgain bench. At tt its gain at 1 kHz (96.6 dB) is within 0.2 dB of loop_dm's loop gain at
+       1 kHz (92.9 dB) over beta (0.665), from the signoff runs of both benches.
    * - R7
      - Common-mode probes at the outputs break loop 2 only.
      - serious
      - loop_cm has a probe at vcmfb1 and one at vcmfb2, each between its switched-capacitor network
        and the gates it drives. Loop 1 closes around the positive common-mode path of hold, so its
        return ratio starts near -180 degrees and the bench takes its phase modulo 360 degrees.
-     - loop_cm at tt. The run with loop 1's sense capacitors four times larger is later.
+     - loop_cm at tt. With loop 1's sense capacitors four times larger (runs/loop_cm_sense_caps.log)
+       loop 1 moves from 89.0 to 95.2 degrees and 3.5 to 5.0 MHz, and loop 2 from 102.8 to 104.7
+       degrees and 4.1 to 5.4 MHz. Loop 2's figure moves too, because each return ratio is taken with
+       the other loop closed and both pass through the output common mode.
    * - R8
      - Pinning capacitor-held nodes to fixed voltages opens every DC loop.
      - serious
