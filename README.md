@@ -11,9 +11,10 @@ common-mode loop closes around each stage.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), from
-`signoff run signoff/portage_hold.toml` unless the run column says otherwise. Rows missed at tt or at
-other corners stand in `signoff/pending` with their reasons.
+All figures are from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), from one run of
+`bash .ci/run` (`signoff run signoff/portage_hold.toml`) on a clean clone of commit 764f4ec. The run
+column names the bench whose log gave the figure. Rows missed at tt or at other corners stand in
+`signoff/pending` with their reasons.
 
 | Figure | Limit | tt | Netlist | Run |
 |---|---|---|---|---|
