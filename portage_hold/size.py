@@ -24,6 +24,7 @@ PAIR_AREA_RANGE = (80.0, 100.0)
 RC_WIDTH = 1.41
 FINGER_WIDTH = 20.0
 MIN_FINGER_WIDTH = 0.42
+MAX_WIDTH = 2000.0             # um, catches a current or factor typed with the wrong prefix
 
 # KIT FIGURES AT TT
 MIM_AREA_CAP = 2.0e-15         # F/um2, sw_cap_mim_ca
@@ -128,6 +129,8 @@ def fingers_for(width):
 
 def mos_geometry(length, width):
     width = round(width, 2)
+    if width > MAX_WIDTH:
+        raise SizingError(f"W {width:g} um is above {MAX_WIDTH:g} um, which no device of this design needs")
     fingers = fingers_for(width)
     if width / fingers < MIN_FINGER_WIDTH:
         raise SizingError(f"W {width:g} um over {fingers} fingers is below "
@@ -272,7 +275,7 @@ def size(ts, error, pm_deg, tables):
 
 # NETLIST WRITER
 
-TAG = re.compile(r"\$\s*size:(\S*)")
+TAG = re.compile(r"\$\s*size:(\S*)", re.IGNORECASE)
 TAG_FORM = re.compile(r"^([a-z0-9_]+)(?:\*(\S+)|@(\S+))?$")
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__(\w+)$", re.IGNORECASE)
 MULTIPLIER = re.compile(r"(?<![\w.])(m|mult)\s*=", re.IGNORECASE)
