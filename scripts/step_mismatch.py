@@ -15,28 +15,29 @@ sys.path.insert(0, str(ROOT))
 from portage_hold.settling import measure_holds, read_raw  # noqa: E402
 
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+# process, vdd, temperature, passives (res and cap together)
 CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical", "typical", "nom", "nom"),
-    "ss_cold": ("ss", 1.62, -40, "high", "high", "high", "high"),
-    "ss_hot": ("ss", 1.62, 85, "high", "high", "high", "high"),
-    "ff_hot": ("ff", 1.98, 85, "low", "low", "low", "low"),
+    "tt": ("tt", 1.8, 27, "typical"),
+    "ss_cold": ("ss", 1.62, -40, "high"),
+    "ss_hot": ("ss", 1.62, 85, "high"),
+    "ff_hot": ("ff", 1.98, 85, "low"),
 }
 END_OF_TRACK = 449.5e-9        # s, just before phi1 falls for the last hold
-CELLS = ["th_bias", "th_fc_stage", "th_out_stage", "th_cmfb", "th_sampler", "th_ota", "th_top"]
 
 
 def header(corner, seed):
-    process, vdd, temp, res, cap, res_file, cap_file = CORNERS[corner]
+    process, vdd, temp, passives = CORNERS[corner]
+    level = "nom" if passives == "typical" else passives
     lines = [".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    continuous = [f"parameters_fet_{process}", f"parameters_res_{res_file}", f"parameters_cap_{cap_file}",
+    continuous = [f"parameters_fet_{process}", f"parameters_res_{level}", f"parameters_cap_{level}",
                   "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
                   "models_capacitors"]
     lines += [f".include {COMBINED}/continuous/{name}.spice" for name in continuous]
     lines += [f".include {COMBINED}/corners/{process}.spice",
               f".include {COMBINED}/corners/{process}/specialized_cells.spice",
-              f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
-              f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+              f".include {COMBINED}/rescap/res_{passives}__cap_{passives}.spice",
+              f".include {COMBINED}/rescap/res_{passives}__cap_{passives}__lin.spice",
               f".option seed={seed}", f".temp {temp}"]
     return lines, vdd
 
