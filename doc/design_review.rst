@@ -20,16 +20,17 @@ review of the plan; S1 comes from a second reading of the plan and the specifica
        the tail in triode at tt and above the supply at ss_cold.
      - serious
      - Regular pfet_01v8 pair with each well on the common source. vcmi comes from a pair and tail
-       replica in th_bias. It sits at 0.39 V at tt, which leaves the tail 0.13 V above V_dsat,
-       more than the planned 50 mV because the tail's output conductance sets the positive
-       common-mode path of hold (see doc/design_notes.md).
+       replica in th_bias. It sits at 0.39 V at tt (dcgain, signoff run, schematic), which leaves
+       the tail 0.13 V above V_dsat, more than the planned 50 mV because the tail's output
+       conductance sets the positive common-mode path of hold (see doc/design_notes.md).
      - dcgain prints tail_vsd_v and tail_margin_mv; own row tail_headroom at every corner. The step
        at ss_cold is later (corners).
    * - R2
      - Offset was estimated without the kit's mismatch slope and without the 1/beta referral.
      - serious
      - Pair W L near 90 um2 per device; sinks near 280 um2 and loads at L 4 um. ``make size``
-       prints the sigma from the kit's slopes (1.39 mV at the output).
+       prints the sigma from the kit's slopes (an estimate of 1.39 mV at the output, not a
+       simulation; the offset bench gives 1.42 mV on the schematic).
      - offset bench, 30 fixed seeds at tt, output-referred.
    * - R3
      - Fold sinks sized for low gm fall into triode under o1, and the DC gain drops.

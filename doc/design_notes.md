@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while bringing up the first cut, each with its cause and fix. Figures come from hand
-runs of the benches at tt on the schematic unless a note says otherwise.
+Failures met while bringing up the first cut, each with its cause and fix. Every figure is from the
+schematic at tt, from hand runs with ngspice and the kit's combined library: an operating-point deck
+of the bias and both stages for the currents and voltages, and copies of benches/step.spice,
+loop_dm.spice and loop_cm.spice for the settling, margin and latch-up figures.
 
 ## vcmi replica sat at 0.14 V
 
