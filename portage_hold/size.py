@@ -226,6 +226,24 @@ def pair_sigma(sized):
     return math.sqrt(2.0) * vt_slope(sized.device, shape.width, shape.length) / math.sqrt(area)
 
 
+# PASSIVES
+
+def mim_side(capacitance):
+    return round(math.sqrt(capacitance / MIM_AREA_CAP) - MIM_DW, 2)
+
+
+def unit_share(tag, factor):
+    """Share of the Miller capacitor in one of its equal units, 1/N for size:cc*1/N or cc*0.25."""
+    try:
+        numerator, slash, denominator = factor.partition("/")
+        share = float(numerator) / float(denominator) if slash else float(numerator)
+    except (ValueError, ZeroDivisionError):
+        raise SizingError(f"malformed tag size:{tag}") from None
+    if not (math.isfinite(share) and 0.0 < share <= 1.0):
+        raise SizingError(f"size:{tag} must take a share of the Miller capacitor between 0 and 1")
+    return share
+
+
 # SIZING
 
 def worst_coefficient(error, pm_deg):
@@ -261,8 +279,7 @@ def size(ts, error, pm_deg, tables):
 
     rc = 1.0 / gm2
     rc_length = round(tables["res_high_po"].length(rc), 2)
-    effective_side = math.sqrt(MILLER_CAP / MIM_AREA_CAP)
-    cc_side = round(effective_side - MIM_DW, 2)
+    cc_side = mim_side(MILLER_CAP)
 
     parts = {"pair": pair_sigma(devices["pair"]),
              "sink": devices["sink"].gm / gm1 * pair_sigma(devices["sink"]),
@@ -290,12 +307,13 @@ def tag_parameters(design, tag, device):
     name, factor, current = match.groups()
 
     if name in PASSIVES:
-        if factor or current:
+        if current or (factor and name != "cc"):
             raise SizingError(f"size:{name} takes no factor or current")
         if device != PASSIVES[name]:
             raise SizingError(f"size:{name} is on a {device} line, not {PASSIVES[name]}")
         if name == "cc":
-            return {"W": dimension(design.cc_side), "L": dimension(design.cc_side)}
+            side = design.cc_side if not factor else mim_side(MILLER_CAP * unit_share(tag, factor))
+            return {"W": dimension(side), "L": dimension(side)}
         return {"L": dimension(design.rc_length)}
 
     if name not in KEYS:

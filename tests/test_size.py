@@ -192,3 +192,29 @@ def test_design_coefficient_is_worst_over_corner_margins():
     worst = size.worst_coefficient(0.0005, 75.0)
     assert worst == pytest.approx(5.515, rel=0.005)
     assert worst >= settling_model.coefficient(0.0005, pm_deg=75.0)
+
+
+def test_design_targets_leave_the_netlists_unchanged(tmp_path, capsys):
+    sources = sorted((ROOT / "spice").glob("*.spice"))
+    copies = [Path(shutil.copy(source, tmp_path / source.name)) for source in sources]
+
+    assert size.main(DESIGN_POINT + [str(path) for path in copies]) == 0
+    assert [path.read_text() for path in copies] == [source.read_text() for source in sources]
+
+
+@pytest.mark.parametrize("share, units", [("1/4", 4), ("0.5", 2)])
+def test_miller_units_share_the_capacitor(tmp_path, design, share, units):
+    netlist = tmp_path / "units.spice"
+    netlist.write_text(f"XC1 a b sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ size:cc*{share}\n")
+    assert size.main(DESIGN_POINT + [str(netlist)]) == 0
+    side = float(re.search(r"W=([0-9.]+)", netlist.read_text())[1])
+    unit = size.MIM_AREA_CAP * (side + size.MIM_DW) ** 2
+    assert unit * units == pytest.approx(size.MILLER_CAP, rel=2e-3)
+
+
+@pytest.mark.parametrize("share", ["0", "2", "1/0", "a/4"])
+def test_bad_miller_share_fails(tmp_path, capsys, share):
+    netlist = tmp_path / "units.spice"
+    netlist.write_text(f"XC1 a b sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ size:cc*{share}\n")
+    assert size.main(DESIGN_POINT + [str(netlist)]) == 1
+    assert f"size:cc*{share}" in capsys.readouterr().err
