@@ -127,6 +127,16 @@ def fingers_for(width):
     return max(2, count + count % 2)
 
 
+def finger_geometry(length, width, count, taken):
+    """taken of the count equal fingers of a device of width W, so a replica copies one finger."""
+    finger = round(width / count, 2)
+    if finger < MIN_FINGER_WIDTH:
+        raise SizingError(f"W {width:g} um over {count} fingers is below {MIN_FINGER_WIDTH} um per finger")
+    if finger * count > MAX_WIDTH:
+        raise SizingError(f"W {finger * count:g} um is above {MAX_WIDTH:g} um, which no device of this design needs")
+    return Geometry(round(length, 2), round(finger * taken, 2), taken)
+
+
 def mos_geometry(length, width):
     width = round(width, 2)
     if width > MAX_WIDTH:
@@ -232,18 +242,6 @@ def mim_side(capacitance):
     return round(math.sqrt(capacitance / MIM_AREA_CAP) - MIM_DW, 2)
 
 
-def unit_share(tag, factor):
-    """Share of the Miller capacitor in one of its equal units, 1/N for size:cc*1/N or cc*0.25."""
-    try:
-        numerator, slash, denominator = factor.partition("/")
-        share = float(numerator) / float(denominator) if slash else float(numerator)
-    except (ValueError, ZeroDivisionError):
-        raise SizingError(f"malformed tag size:{tag}") from None
-    if not (math.isfinite(share) and 0.0 < share <= 1.0):
-        raise SizingError(f"size:{tag} must take a share of the Miller capacitor between 0 and 1")
-    return share
-
-
 # SIZING
 
 def worst_coefficient(error, pm_deg):
@@ -293,7 +291,7 @@ def size(ts, error, pm_deg, tables):
 # NETLIST WRITER
 
 TAG = re.compile(r"\$\s*size:(\S*)", re.IGNORECASE)
-TAG_FORM = re.compile(r"^([a-z0-9_]+)(?:\*(\S+)|@(\S+))?$")
+TAG_FORM = re.compile(r"^([a-z0-9_]+)(?:\*([^/@]+)|@([^/]+))?(?:/([0-9]+)(?:x([0-9]+))?)?$")
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__(\w+)$", re.IGNORECASE)
 MULTIPLIER = re.compile(r"(?<![\w.])(m|mult)\s*=", re.IGNORECASE)
 PARAMETER = re.compile(r"(?<![\w.])(W|L|nf|ad|as|pd|ps)(\s*=\s*)(\{[^}]*\}|'[^']*'|[^\s=]+)",
@@ -304,15 +302,19 @@ def tag_parameters(design, tag, device):
     match = TAG_FORM.match(tag)
     if not match:
         raise SizingError(f"malformed tag size:{tag}")
-    name, factor, current = match.groups()
+    name, factor, current, count, taken = match.groups()
+    count = None if count is None else int(count)
+    taken = count if taken is None else int(taken)
+    if count is not None and not 0 < taken <= count:
+        raise SizingError(f"size:{tag} must take between 1 and all of its {count} parts")
 
     if name in PASSIVES:
-        if current or (factor and name != "cc"):
-            raise SizingError(f"size:{name} takes no factor or current")
+        if factor or current or (count is not None and (name != "cc" or taken != count)):
+            raise SizingError(f"size:{name} takes no factor, current or share of parts")
         if device != PASSIVES[name]:
             raise SizingError(f"size:{name} is on a {device} line, not {PASSIVES[name]}")
         if name == "cc":
-            side = design.cc_side if not factor else mim_side(MILLER_CAP * unit_share(tag, factor))
+            side = design.cc_side if count is None else mim_side(MILLER_CAP / count)
             return {"W": dimension(side), "L": dimension(side)}
         return {"L": dimension(design.rc_length)}
 
@@ -331,7 +333,12 @@ def tag_parameters(design, tag, device):
         raise SizingError(f"malformed tag size:{tag}")
     if not (math.isfinite(scale) and scale > 0.0):
         raise SizingError(f"size:{tag} must scale by a positive, finite amount")
-    return sized.geometry(scale).parameters()
+    if count is None:
+        return sized.geometry(scale).parameters()
+    try:
+        return finger_geometry(sized.length, sized.width * scale, count, taken).parameters()
+    except SizingError as error:
+        raise SizingError(f"size:{tag}: {error}") from None
 
 
 def rewrite_line(line, design):

@@ -13,15 +13,15 @@ XMsrn voutn vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32.53 nf=2 ad=9.434 a
 * The bottom plate (c1) faces the low-impedance output to keep its substrate capacitance off o1.
 * Each side's 3 pF is four equal units, so both sides can share one common-centroid array.
 XRcp o1p zp vss sky130_fd_pr__res_high_po W=1.41 L=1.01 $ size:rc  near 1/gm2, moves the zero to high frequency
-XCcp1 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4  3 pF per side for first-stage noise
-XCcp2 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
-XCcp3 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
-XCcp4 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
+XCcp1 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4  3 pF per side for first-stage noise
+XCcp2 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
+XCcp3 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
+XCcp4 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
 XRcn o1n zn vss sky130_fd_pr__res_high_po W=1.41 L=1.01 $ size:rc  matched to XRcp
-XCcn1 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4  matched to XCcp1
-XCcn2 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
-XCcn3 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
-XCcn4 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
+XCcn1 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4  matched to XCcp1
+XCcn2 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
+XCcn3 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
+XCcn4 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
 
 * WIRE LOADS
 Cw_voutp voutp vss 20f $ wire

@@ -202,19 +202,47 @@ def test_design_targets_leave_the_netlists_unchanged(tmp_path, capsys):
     assert [path.read_text() for path in copies] == [source.read_text() for source in sources]
 
 
-@pytest.mark.parametrize("share, units", [("1/4", 4), ("0.5", 2)])
-def test_miller_units_share_the_capacitor(tmp_path, design, share, units):
+@pytest.mark.parametrize("units", [4, 2])
+def test_miller_units_share_the_capacitor(tmp_path, units):
     netlist = tmp_path / "units.spice"
-    netlist.write_text(f"XC1 a b sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ size:cc*{share}\n")
+    netlist.write_text(f"XC1 a b sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ size:cc/{units}\n")
     assert size.main(DESIGN_POINT + [str(netlist)]) == 0
     side = float(re.search(r"W=([0-9.]+)", netlist.read_text())[1])
     unit = size.MIM_AREA_CAP * (side + size.MIM_DW) ** 2
     assert unit * units == pytest.approx(size.MILLER_CAP, rel=2e-3)
 
 
-@pytest.mark.parametrize("share", ["0", "2", "1/0", "a/4"])
-def test_bad_miller_share_fails(tmp_path, capsys, share):
-    netlist = tmp_path / "units.spice"
-    netlist.write_text(f"XC1 a b sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ size:cc*{share}\n")
+def test_replica_copies_one_finger(tmp_path, design):
+    netlist = tmp_path / "replica.spice"
+    netlist.write_text("XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1 $ size:sink*0.5/12\n"
+                       "XM2 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1 $ size:sink*0.5/12x1\n")
+    assert size.main(DESIGN_POINT + [str(netlist)]) == 0
+    device, replica = [dict(re.findall(r"\b(W|nf)=([0-9.]+)", line)) for line in netlist.read_text().splitlines()]
+    assert (device["nf"], replica["nf"]) == ("12", "1")
+    assert float(device["W"]) == pytest.approx(12 * float(replica["W"]), abs=1e-9)
+    assert float(device["W"]) == pytest.approx(0.5 * design.devices["sink"].width, abs=0.07)
+
+
+@pytest.mark.parametrize("tag, message", [
+    ("cc/0", "size:cc/0 must take between 1 and all of its 0 parts"),
+    ("cc/4x1", "size:cc takes no factor, current or share of parts"),
+    ("cc*2", "size:cc takes no factor, current or share of parts"),
+    ("rc/2", "size:rc takes no factor, current or share of parts"),
+])
+def test_bad_passive_parts_fail(tmp_path, capsys, tag, message):
+    device = "res_high_po W=1.41" if tag.startswith("rc") else "cap_mim_m3_1 W=1"
+    netlist = tmp_path / "parts.spice"
+    netlist.write_text(f"XC1 a b sky130_fd_pr__{device} L=1 $ size:{tag}\n")
     assert size.main(DESIGN_POINT + [str(netlist)]) == 1
-    assert f"size:cc*{share}" in capsys.readouterr().err
+    assert capsys.readouterr().err.strip().endswith(message)
+
+
+@pytest.mark.parametrize("tag, message", [
+    ("sink/4x5", "size:sink/4x5 must take between 1 and all of its 4 parts"),
+    ("sink*0.001/8", "size:sink*0.001/8: W * um over 8 fingers is below 0.42 um per finger"),
+])
+def test_bad_finger_split_fails(tmp_path, capsys, tag, message):
+    netlist = tmp_path / "fingers.spice"
+    netlist.write_text(f"XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1 $ size:{tag}\n")
+    assert size.main(DESIGN_POINT + [str(netlist)]) == 1
+    assert fnmatch.fnmatchcase(capsys.readouterr().err.strip(), f"size: {netlist}:1: {message}")
