@@ -168,6 +168,11 @@ def second_pole_gm(p2, c1, c2, cc):
     return p2 * (c1 * c2 + cc * (c1 + c2)) / cc
 
 
+def nulling_resistor(gm2, c2, cc=MILLER_CAP):
+    """Rc whose zero 1 / (Cc (Rc - 1/gm2)) lands on the second pole gm2 Cc / (Cc C2 + ...) ~ gm2 / C2."""
+    return (cc + c2) / (gm2 * cc)
+
+
 def second_stage(p2, c2, driver_point, cc=MILLER_CAP, wire=O1_WIRE_CAP):
     c1 = wire
     for _ in range(200):
@@ -275,7 +280,9 @@ def size(ts, error, pm_deg, tables):
         raise SizingError(f"pair W L of {pair_area:.1f} um2 is outside "
                           f"{PAIR_AREA_RANGE[0]:g} to {PAIR_AREA_RANGE[1]:g} um2")
 
-    rc = 1.0 / gm2
+    # The nulling resistor puts the zero on the second pole, which adds the phase margin that
+    # the corners and the drawn core's wiring take away.
+    rc = nulling_resistor(gm2, c2)
     rc_length = round(tables["res_high_po"].length(rc), 2)
     cc_side = mim_side(MILLER_CAP)
 

@@ -34,13 +34,31 @@ XMcmn vcmi vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241
 XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in the divider
 XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 
-* CMFB REFRESH LEVELS
-XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  feeds the driver replica
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.26 nf=2 ad=0.6554 as=0.6554 pd=5.68 ps=5.68 $ size:drv@13.4u  driver replica; its narrow fingers and lower V_DS need the width of 13.4 uA to set o1 for the design current at a 0.9 V drain
-XMbn6 vbp2ref vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the source replica
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.03 nf=2 ad=0.2987 as=0.2987 pd=3.22 ps=3.22 $ size:psrc@5.15u  current-source replica; a diode at V_SD 1.2 V with narrow fingers, so the width of 5.15 uA matches the source at 0.9 V
-XMbp6 vbn1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  feeds the sink replica
-XMn1r vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  own sink replica keeps switch kicks off vbn
+* LOOP 1 REFRESH LEVEL
+* A quarter of a first-stage half, as whole fingers of each current-setting device, with the same
+* gate levels and its cascodes placing every drain where the stage has it. The share replica's gate
+* is vbn1ref, the level that loop 1 needs on vcmfb1, so mirror errors of the stage cancel. The kit
+* scales each corner's threshold shift with a device's total width, so the replica is a quarter
+* and not a single finger, which would add several mV at ss and ff.
+XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=28.95 nf=3 ad=8.395 as=8.395 pd=59.64 ps=59.64 $ size:tail/24x3  an eighth of the tail, a quarter of one side
+XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.61 W=37.04 nf=2 ad=10.74 as=10.74 pd=75.24 ps=75.24 $ size:pair/8x2  sets the tail replica's V_SD
+XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=57.99 nf=3 ad=16.82 as=16.82 pd=117.7 ps=117.7 $ size:pload/12x3
+XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.13 nf=1 ad=6.128 as=6.128 pd=42.84 ps=42.84 $ size:pcasc/4x1
+XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.24 nf=1 ad=2.1 as=2.1 pd=15.06 ps=15.06 $ size:ncasc/4x1  holds rfold at the fold level
+XMrsk rfold vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=20.73 nf=3 ad=6.012 as=6.012 pd=43.2 ps=43.2 $ size:sink*0.69/12x3
+XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ one of the four fingers of the common-mode share, diode through XMrnc
+
+* LOOP 2 REFRESH LEVELS
+* vo1ref is the driver's V_GS at a tenth of the stage current. vbp2ref is the V_SG of one source
+* finger carrying the current of a second driver finger at vo1ref, so the sources match the
+* drivers that loop 1 sets. The second driver finger is cascoded to the fold level, which keeps it
+* saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the factor that
+* offsets its higher V_SD and its feed's lower V_DS at tt.
+XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16.83 nf=2 ad=4.881 as=4.881 pd=34.82 ps=34.82 $ size:tail@16.3u  a tenth of the output stage current
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.76 nf=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ size:drv/10x1  one driver finger
+XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.76 nf=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ size:drv/10x1  second driver finger, feeds the source replica
+XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=4.21 nf=2 ad=1.221 as=1.221 pd=9.58 ps=9.58 $ size:ncasc@16.3u
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2.93 nf=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 $ size:psrc*0.9/10x1  one source finger
 
 * DECOUPLING
 XCdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF on every reference

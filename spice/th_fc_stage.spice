@@ -4,16 +4,16 @@
 * TAIL AND INPUT PAIR
 * The pair is regular pfet_01v8 for its 5.86 mV um mismatch slope, so its wells sit on the
 * common source to keep the threshold near 1.0 V and the tail out of triode.
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=231.67 nf=12 ad=67.18 as=67.18 pd=470.3 ps=470.3 $ size:tail  gm/ID 8, long for output resistance and match to the bias diode
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=231.6 nf=24 ad=67.16 as=67.16 pd=477.1 ps=477.1 $ size:tail/24  gm/ID 8, long for output resistance and match to the bias diode
 XMinp foldp inp tail tail sky130_fd_pr__pfet_01v8 L=0.61 W=148.18 nf=8 ad=42.97 as=42.97 pd=301 ps=301 $ size:pair  gm/ID 13.3 (V_eff 0.15 V), WL near 90 um2 for offset
 XMinn foldn inn tail tail sky130_fd_pr__pfet_01v8 L=0.61 W=148.18 nf=8 ad=42.97 as=42.97 pd=301 ps=301 $ size:pair  matched to XMinp
 
 * FOLD SINKS
-* A quarter of each sink current takes its gate from loop 1 of the common-mode feedback.
-XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=70.42 nf=4 ad=20.42 as=20.42 pd=143.2 ps=143.2 $ size:sink*0.586  V_dsat near 0.25 V so it stays saturated under o1, WL near 280 um2 for offset
-XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.55 nf=1 ad=2.48 as=2.48 pd=17.68 ps=17.68 $ a quarter of the sink current on a short device, so loop 1 outweighs the positive common-mode path through the sampling capacitors in hold while its gate stays near the 50 fF sense capacitors
-XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=70.42 nf=4 ad=20.42 as=20.42 pd=143.2 ps=143.2 $ size:sink*0.586  matched to XMsinkp
-XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.55 nf=1 ad=2.48 as=2.48 pd=17.68 ps=17.68 $ matched to XMsinkcp
+* An eighth of each sink current takes its gate from loop 1 of the common-mode feedback.
+XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=82.92 nf=12 ad=24.05 as=24.05 pd=172.8 ps=172.8 $ size:sink*0.69/12  V_dsat near 0.25 V so it stays saturated under o1, WL near 280 um2 for offset
+XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8.52 nf=4 ad=2.471 as=2.471 pd=19.36 ps=19.36 $ an eighth of the sink current at L 2, so its mismatch adds 0.27 mV at the input, while its gate stays small beside the 50 fF sense capacitors
+XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=82.92 nf=12 ad=24.05 as=24.05 pd=172.8 ps=172.8 $ size:sink*0.69/12  matched to XMsinkp
+XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8.52 nf=4 ad=2.471 as=2.471 pd=19.36 ps=19.36 $ matched to XMsinkcp
 
 * CASCODES
 XMncp o1p vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=28.97 nf=2 ad=8.401 as=8.401 pd=59.1 ps=59.1 $ size:ncasc  gm/ID 14, low V_dsat under o1

@@ -246,3 +246,11 @@ def test_bad_finger_split_fails(tmp_path, capsys, tag, message):
     netlist.write_text(f"XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1 $ size:{tag}\n")
     assert size.main(DESIGN_POINT + [str(netlist)]) == 1
     assert fnmatch.fnmatchcase(capsys.readouterr().err.strip(), f"size: {netlist}:1: {message}")
+
+
+def test_nulling_resistor_zero_lands_on_the_second_pole():
+    gm2, c2, cc = 2e-3, 1.5e-12, 3e-12
+    rc = size.nulling_resistor(gm2, c2, cc)
+    zero = 1.0 / (cc * (rc - 1.0 / gm2))
+    assert zero == pytest.approx(gm2 / c2, rel=1e-12)
+    assert rc == pytest.approx(750.0, rel=1e-12)
