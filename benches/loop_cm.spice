@@ -6,126 +6,144 @@ portage-hold loop_cm: common-mode loop gains in hold by Tian probes at vcmfb1 an
 .include $ROOT/spice/th_cmfb.spice
 .include $ROOT/spice/th_sampler.spice
 .param vdd=1.8
+.include $ROOT/benches/hold_fixture.spice
 
-* SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-
-* PHASES
-* Three clocked periods reach the steady state; the DC values hold the circuit in hold for .ac.
-Vphi1 phi1 0 DC 0 PWL(0 {vdd} 49n {vdd} 49.2n 0 100n 0 100.2n {vdd} 149n {vdd} 149.2n 0
-+ 200n 0 200.2n {vdd} 249n {vdd} 249.2n 0)
-Vphi2 phi2 0 DC {vdd} PWL(0 0 50n 0 50.2n {vdd} 99n {vdd} 99.2n 0 150n 0 150.2n {vdd} 199n {vdd}
-+ 199.2n 0 250n 0 250.2n {vdd})
-
-* INPUT
-Vsrcp srcp 0 {vdd/2}
-Vsrcn srcn 0 {vdd/2}
-Rsrcp srcp vinp 100
-Rsrcn srcn vinn 100
-
-* DEVICE UNDER TEST
-* The OTA blocks are placed one by one, as in th_ota, so that each probe can sit between its
-* switched-capacitor network (n1, n2) and the gates that it drives (vcmfb1, vcmfb2).
-Xbias vdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref th_bias
-Xsam vdd 0 phi1 phi2 vinp vinn vcmi sump sumn yp yn phi1e phi1eb phi2g phi2gb th_sampler
-Xfc vdd 0 sumn sump o1p o1n vbp vbpc vbn vbnc vcmfb1 phi1e phi1eb th_fc_stage
-Xout vdd 0 o1p o1n yp yn vcmfb2 th_out_stage
-Xcm vdd 0 o1p o1n yp yn vcmo vbp2ref vo1ref vbn1ref n1 n2 phi1e phi1eb phi2g phi2gb th_cmfb
-XCloadp yp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCloadn yn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+* JOINS
+Vjinp sumn inp 0
+Vjinn sump inn 0
 
 * TIAN PROBES
+* Each sits between a switched-capacitor network (n1, n2) and the gates that it drives.
 Vprb1 vcmfb1 n1 DC 0 AC 0
 Iprb1 0 n1 DC 0 AC 0
 Vprb2 vcmfb2 n2 DC 0 AC 0
 Iprb2 0 n2 DC 0 AC 0
 
-* PINS
-* Each capacitor that holds a DC state gets its end-of-transient voltage through 1 GOhm,
-* which keeps every DC loop closed at the clocked operating point.
-Vpinsp yp pinsp DC 0
-Rpinsp pinsp sump 1G
-Vpinsn yn pinsn DC 0
-Rpinsn pinsn sumn 1G
-Vpin1p o1p pin1p DC 0
-Rpin1p pin1p n1 1G
-Vpin1n o1n pin1n DC 0
-Rpin1n pin1n n1 1G
-Vpin2p yp pin2p DC 0
-Rpin2p pin2p n2 1G
-Vpin2n yn pin2n DC 0
-Rpin2n pin2n n2 1G
+* POSITIVE PATH
+* In hold the output common mode reaches the pair's gates through the sampling capacitors, and a
+* rising gate common mode starves the tail, lowers o1 and raises the output again. A common-mode
+* probe at the outputs measures that path with both loops held by 1 F at their gates, which the
+* 1 TOhm keeps out of every other analysis.
+Vcmp yp outp DC 0 AC 0
+Vcmn yn outn DC 0 AC 0
+Icmp 0 outp DC 0 AC 0
+Icmn 0 outn DC 0 AC 0
+Rhold1 vcmfb1 hold1 1T
+Chold1 hold1 0 1
+Rhold2 vcmfb2 hold2 1T
+Chold2 hold2 0 1
 
-* The hold loop through the sampling capacitors has a second, latched DC solution with the
-* tail cut off, so the operating point starts from the nominal levels.
-.nodeset v(o1p)=0.76 v(o1n)=0.76 v(vcmfb1)=0.80 v(vcmfb2)=0.56 v(yp)={vdd/2} v(yn)={vdd/2}
-+ v(sump)=0.39 v(sumn)=0.39
-.ic v(o1p)=0.76 v(o1n)=0.76 v(vcmfb1)=0.80 v(vcmfb2)=0.56 v(yp)={vdd/2} v(yn)={vdd/2}
+* KICK
+* A common-mode charge of 4 fC per side into o1 and then into the outputs, in static hold.
+.param kick1=0 kick2=0
+Ikick1p 0 o1p DC 0 PULSE(0 {kick1} 100n 0.2n 0.2n 2n 10)
+Ikick1n 0 o1n DC 0 PULSE(0 {kick1} 100n 0.2n 0.2n 2n 10)
+Ikick2p 0 yp DC 0 PULSE(0 {kick2} 100n 0.2n 0.2n 2n 10)
+Ikick2n 0 yn DC 0 PULSE(0 {kick2} 100n 0.2n 0.2n 2n 10)
 
 .control
-save yp yn sump sumn o1p o1n n1 n2
-tran 100p 290n
-let last = length(time) - 1
-let pinsp = v(yp)[last] - v(sump)[last]
-let pinsn = v(yn)[last] - v(sumn)[last]
-let pin1p = v(o1p)[last] - v(n1)[last]
-let pin1n = v(o1n)[last] - v(n1)[last]
-let pin2p = v(yp)[last] - v(n2)[last]
-let pin2n = v(yn)[last] - v(n2)[last]
-alter vpinsp dc = $&pinsp
-alter vpinsn dc = $&pinsn
-alter vpin1p dc = $&pin1p
-alter vpin1n dc = $&pin1n
-alter vpin2p dc = $&pin2p
-alter vpin2n dc = $&pin2n
+* LOOP RETURN RATIOS
+* A return ratio's phase is a lag, so its value at 1 kHz is taken in (-360, 0] and the rest of the
+* sweep follows it continuously. Loop 1 starts near -180 deg: it closes around the positive path,
+* whose gain is above one at low frequency, so the kick below shows the closed loops settle.
+save vcmfb1 n1 vprb1#branch vcmfb2 n2 vprb2#branch
+foreach loop 1 2
+  alter vprb{$loop} ac = 1
+  ac dec 40 1k 10g
+  let tv = -v(n{$loop}) / v(vcmfb{$loop})
+  set voltage_plot = $curplot
+  alter vprb{$loop} ac = 0
+  alter iprb{$loop} ac = 1
+  ac dec 40 1k 10g
+  let iy = -vprb{$loop}#branch
+  let ti = (1 - iy) / iy
+  let t = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+  alter iprb{$loop} ac = 0
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  if tph[0] > 0
+    let tph = tph - 360
+  end
+  meas ac ugf when tdb = 0
+  meas ac phase_at_ugf find tph at = ugf
+  let pm_deg = 180 + phase_at_ugf
+  let ugf_mhz = ugf / 1e6
+  let gain_1k_db = tdb[0]
+  let phase_1k_deg = tph[0]
+  echo "# loop $loop: return ratio $&gain_1k_db dB at $&phase_1k_deg deg at 1 kHz, crossover $&ugf_mhz MHz"
+  echo "pm_deg = $&pm_deg"
+  if $loop = 1
+    set ugf_1 = "$&ugf"
+  else
+    set ugf_2 = "$&ugf"
+  end
+end
 
-* LOOP 1, voltage then current injection
-* Loop 1 closes around the positive common-mode path of hold (output, sampling capacitors, pair,
-* o1), so its return ratio starts near -180 degrees; its phase is taken modulo 360 degrees.
-save vcmfb1 n1 vprb1#branch
-alter vprb1 ac = 1
-ac dec 40 1k 10g
-let tv = -v(n1) / v(vcmfb1)
-alter vprb1 ac = 0
-alter iprb1 ac = 1
-ac dec 40 1k 10g
-let iy = -vprb1#branch
+* POSITIVE PATH GAIN
+save outp outn yp yn vcmp#branch vcmn#branch
+alter rhold1 resistance = 1m
+alter rhold2 resistance = 1m
+alter vcmp ac = 0.5
+alter vcmn ac = 0.5
+ac dec 10 1k 100meg
+let tv = -(v(outp) + v(outn)) / (v(yp) + v(yn))
+set voltage_plot = $curplot
+alter vcmp ac = 0
+alter vcmn ac = 0
+alter icmp ac = 0.5
+alter icmn ac = 0.5
+ac dec 10 1k 100meg
+let iy = -vcmp#branch - vcmn#branch
 let ti = (1 - iy) / iy
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac ugf when tdb = 0
-meas ac phase_at_ugf find tph at = ugf
-let pm_deg = 180 + phase_at_ugf - 360 * floor((phase_at_ugf + 360) / 360)
-let ugf_mhz = ugf / 1e6
-let loop_gain_1k_db = tdb[0]
-let phase_1k = tph[0]
-echo "# loop 1 (vcmfb1): ugf $&ugf_mhz MHz, return ratio $&loop_gain_1k_db dB at $&phase_1k deg at 1 kHz"
-echo "pm_deg = $&pm_deg"
-alter iprb1 ac = 0
+let t = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+let pdb = db(t)
+meas ac unity when pdb = 0
+let pos_gain_1k = -real(t[0])
+let unity_khz = unity / 1e3
+echo "# positive path, both loops held: return ratio $&pos_gain_1k below zero at 1 kHz, |T| = 1 at $&unity_khz kHz"
+echo "pos_gain_1k = $&pos_gain_1k"
 
-* LOOP 2, voltage then current injection
-save vcmfb2 n2 vprb2#branch
-alter vprb2 ac = 1
-ac dec 40 1k 10g
-let tv = -v(n2) / v(vcmfb2)
-alter vprb2 ac = 0
-alter iprb2 ac = 1
-ac dec 40 1k 10g
-let iy = -vprb2#branch
-let ti = (1 - iy) / iy
-let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac ugf when tdb = 0
-meas ac phase_at_ugf find tph at = ugf
-let pm_deg = 180 + phase_at_ugf - 360 * floor((phase_at_ugf + 360) / 360)
-let ugf_mhz = ugf / 1e6
-let loop_gain_1k_db = tdb[0]
-let phase_1k = tph[0]
-echo "# loop 2 (vcmfb2): ugf $&ugf_mhz MHz, return ratio $&loop_gain_1k_db dB at $&phase_1k deg at 1 kHz"
-echo "pm_deg = $&pm_deg"
+* KICK IN STATIC HOLD
+* The kicked common mode must come back without ringing and at the pace of the loops. The tail
+* from 20% to 2% of the peak gives the decay time constant, printed against 1 / (2 pi f_c) of the
+* loop kicked, and the excursion past the rest level is printed as a share of the peak (8.8% is
+* the ringing of a two-pole loop with 60 deg of margin). The pins become 1 MOhm and 1 kH, because
+* the flux of 1 GH stalls the time step and 1 mOhm turns the rounding of the start levels into
+* large currents. They still hold the operating point and are open above 100 kHz.
+alterparam clocks = 0
+alterparam rpin = 1meg
+alterparam lpin = 1k
+foreach loop 1 2
+  if $loop = 1
+    alterparam kick1 = 2u
+    alterparam kick2 = 0
+    set node = o1
+    set ugf = $ugf_1
+  else
+    alterparam kick1 = 0
+    alterparam kick2 = 2u
+    set node = y
+    set ugf = $ugf_2
+  end
+  reset
+  save v({$node}p) v({$node}n)
+  tran 0.5n 1.1u
+  let excursion = (v({$node}p) + v({$node}n)) / 2
+  let excursion = excursion - excursion[0]
+  let peak = vecmax(excursion)
+  let peak_time = vecmax(time * (excursion eq peak))
+  let after = time gt peak_time
+  let t20 = vecmax(time * after * (excursion gt 0.2 * peak))
+  let t2 = vecmax(time * after * (excursion gt 0.02 * peak))
+  let tau = (t2 - t20) / ln(10)
+  let kick_tau_ratio = tau * 2 * pi * $ugf
+  let kick_ring_pct = -100 * vecmin(excursion * after) / peak
+  let tau_ns = 1e9 * tau
+  let peak_mv = 1000 * peak
+  echo "# kick into $node: peak $&peak_mv mV, decay $&tau_ns ns, $&kick_ring_pct % past the rest level"
+  echo "kick_tau_ratio = $&kick_tau_ratio"
+  echo "kick_ring_pct = $&kick_ring_pct"
+end
 rusage time
 .endc
 .end

@@ -6,34 +6,13 @@ portage-hold loop_dm: differential loop gain in hold by a Tian probe at the OTA 
 .include $ROOT/spice/th_cmfb.spice
 .include $ROOT/spice/th_sampler.spice
 .param vdd=1.8
+.include $ROOT/benches/hold_fixture.spice
 
-* SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-
-* PHASES
-* Three clocked periods reach the steady state; the DC values hold the circuit in hold for .ac.
-Vphi1 phi1 0 DC 0 PWL(0 {vdd} 49n {vdd} 49.2n 0 100n 0 100.2n {vdd} 149n {vdd} 149.2n 0
-+ 200n 0 200.2n {vdd} 249n {vdd} 249.2n 0)
-Vphi2 phi2 0 DC {vdd} PWL(0 0 50n 0 50.2n {vdd} 99n {vdd} 99.2n 0 150n 0 150.2n {vdd} 199n {vdd}
-+ 199.2n 0 250n 0 250.2n {vdd})
-
-* INPUT
-Vsrcp srcp 0 {vdd/2}
-Vsrcn srcn 0 {vdd/2}
-Rsrcp srcp vinp 100
-Rsrcn srcn vinn 100
-
-* DEVICE UNDER TEST
-* The OTA blocks are placed one by one, as in th_ota, so that the probe can sit between the
-* output stage and everything it drives.
-Xbias vdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref th_bias
-Xsam vdd 0 phi1 phi2 vinp vinn vcmi sump sumn yp yn phi1e phi1eb phi2g phi2gb th_sampler
-Xfc vdd 0 sumn sump o1p o1n vbp vbpc vbn vbnc vcmfb1 phi1e phi1eb th_fc_stage
-Xout vdd 0 o1p o1n outp outn vcmfb2 th_out_stage
-Xcm vdd 0 o1p o1n yp yn vcmo vbp2ref vo1ref vbn1ref vcmfb1 vcmfb2 phi1e phi1eb phi2g phi2gb th_cmfb
-XCloadp yp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCloadn yn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+* JOINS
+Vjinp sumn inp 0
+Vjinn sump inn 0
+Vj1 n1 vcmfb1 0
+Vj2 n2 vcmfb2 0
 
 * TIAN PROBE
 * The n side is turned round, so both sides are driven in antiphase.
@@ -42,49 +21,12 @@ Vprbn outn yn DC 0 AC 0.5
 Iprbp 0 outp DC 0 AC 0
 Iprbn outn 0 DC 0 AC 0
 
-* PINS
-* Each capacitor that holds a DC state gets its end-of-transient voltage through 1 GOhm,
-* which keeps every DC loop closed at the clocked operating point.
-Vpinsp yp pinsp DC 0
-Rpinsp pinsp sump 1G
-Vpinsn yn pinsn DC 0
-Rpinsn pinsn sumn 1G
-Vpin1p o1p pin1p DC 0
-Rpin1p pin1p vcmfb1 1G
-Vpin1n o1n pin1n DC 0
-Rpin1n pin1n vcmfb1 1G
-Vpin2p yp pin2p DC 0
-Rpin2p pin2p vcmfb2 1G
-Vpin2n yn pin2n DC 0
-Rpin2n pin2n vcmfb2 1G
-
-* The hold loop through the sampling capacitors has a second, latched DC solution with the
-* tail cut off, so the operating point starts from the nominal levels.
-.nodeset v(o1p)=0.76 v(o1n)=0.76 v(vcmfb1)=0.80 v(vcmfb2)=0.56 v(yp)={vdd/2} v(yn)={vdd/2}
-+ v(outp)={vdd/2} v(outn)={vdd/2} v(sump)=0.39 v(sumn)=0.39
-.ic v(o1p)=0.76 v(o1n)=0.76 v(vcmfb1)=0.80 v(vcmfb2)=0.56 v(yp)={vdd/2} v(yn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-
 .control
-save yp yn sump sumn o1p o1n vcmfb1 vcmfb2
-tran 100p 290n
-let pinsp = v(yp)[length(time)-1] - v(sump)[length(time)-1]
-let pinsn = v(yn)[length(time)-1] - v(sumn)[length(time)-1]
-let pin1p = v(o1p)[length(time)-1] - v(vcmfb1)[length(time)-1]
-let pin1n = v(o1n)[length(time)-1] - v(vcmfb1)[length(time)-1]
-let pin2p = v(yp)[length(time)-1] - v(vcmfb2)[length(time)-1]
-let pin2n = v(yn)[length(time)-1] - v(vcmfb2)[length(time)-1]
-alter vpinsp dc = $&pinsp
-alter vpinsn dc = $&pinsn
-alter vpin1p dc = $&pin1p
-alter vpin1n dc = $&pin1n
-alter vpin2p dc = $&pin2p
-alter vpin2n dc = $&pin2n
-echo "# pins sp $&pinsp sn $&pinsn o1p $&pin1p o1n $&pin1n outp $&pin2p outn $&pin2n"
-
-* Voltage injection, then current injection.
+* VOLTAGE, THEN CURRENT INJECTION
 save outp outn yp yn vprbp#branch vprbn#branch
 ac dec 40 1k 10g
 let tv = -(v(outp) - v(outn)) / (v(yp) - v(yn))
+set voltage_plot = $curplot
 alter vprbp ac = 0
 alter vprbn ac = 0
 alter iprbp ac = 0.5
@@ -92,7 +34,9 @@ alter iprbn ac = 0.5
 ac dec 40 1k 10g
 let iy = -vprbp#branch - vprbn#branch
 let ti = (1 - iy) / iy
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let t = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+
+* MARGIN
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf when tdb = 0
@@ -100,9 +44,10 @@ meas ac phase_at_ugf find tph at = ugf
 let pm_deg = 180 + phase_at_ugf
 let ugf_mhz = ugf / 1e6
 let loop_gain_1k_db = tdb[0]
+let phase_1k = tph[0]
+echo "# loop gain $&loop_gain_1k_db dB at $&phase_1k deg at 1 kHz"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
-echo "# loop_gain_1k_db $&loop_gain_1k_db"
 rusage time
 .endc
 .end

@@ -14,11 +14,9 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 
 * PHASES
-* Three periods, the last hold a full 49 ns of phi2.
-Vphi1 phi1 0 PWL(0 0 0.2n {vdd} 49n {vdd} 49.2n 0 100n 0 100.2n {vdd} 149n {vdd} 149.2n 0
-+ 200n 0 200.2n {vdd} 249n {vdd} 249.2n 0)
-Vphi2 phi2 0 PWL(0 0 50n 0 50.2n {vdd} 99n {vdd} 99.2n 0 150n 0 150.2n {vdd} 199n {vdd} 199.2n 0
-+ 250n 0 250.2n {vdd} 299n {vdd} 299.2n 0)
+* The run starts in hold, and the third full hold ends at 349 ns.
+Vphi1 phi1 0 PULSE(0 {vdd} 50n 0.2n 0.2n 48.8n 100n)
+Vphi2 phi2 0 PULSE({vdd} 0 49n 0.2n 0.2n 50.8n 100n)
 
 * INPUT
 Vsrcp srcp 0 {vdd/2}
@@ -31,19 +29,17 @@ Xdut vdd 0 ibias phi1 phi2 vinp vinn voutp voutn th_top
 XCloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
-* START AT THE BIAS POINT
-.ic v(xdut.xota.o1p)=0.76 v(xdut.xota.o1n)=0.76 v(xdut.xota.vcmfb1)=0.80 v(xdut.xota.vcmfb2)=0.56
-+ v(voutp)={vdd/2} v(voutn)={vdd/2}
+.include $ROOT/benches/top_start.spice
 
 .control
 save v(voutp) v(voutn) v(xdut.xota.o1p) v(xdut.xota.o1n)
-tran 20p 300n
+tran 20p 350n 0 50p
 
 * HELD OUTPUT AND FIRST-STAGE BALANCE
 let vout_diff = v(voutp) - v(voutn)
 let o1_diff = v(xdut.xota.o1p) - v(xdut.xota.o1n)
-meas tran vout_held avg vout_diff from=297n to=299n
-meas tran o1_end_track find o1_diff at=249n
+meas tran vout_held avg vout_diff from=347n to=349n
+meas tran o1_end_track find o1_diff at=298n
 let vos_mv = vout_held*1e3
 let o1_diff_mv = o1_end_track*1e3
 echo "vos_mv = $&vos_mv"

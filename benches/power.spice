@@ -14,14 +14,15 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 
 * PHASES
-Vphi1 phi1 0 PULSE(0 {vdd} 0 0.2n 0.2n 48.8n 100n)
-Vphi2 phi2 0 PULSE(0 {vdd} 50n 0.2n 0.2n 48.8n 100n)
+* The run starts in hold.
+Vphi1 phi1 0 PULSE(0 {vdd} 50n 0.2n 0.2n 48.8n 100n)
+Vphi2 phi2 0 PULSE({vdd} 0 49n 0.2n 0.2n 50.8n 100n)
 
 * INPUT
-* Samples alternate between +1.0 V and -1.0 V differential, and the input moves at 60 ns into
+* Samples alternate between +1.0 V and -1.0 V differential, and the input moves at 10 ns into
 * each period, while the input switches are open.
-Vsrcp srcp 0 PULSE({vdd/2+0.5} {vdd/2-0.5} 60n 1n 1n 99n 200n)
-Vsrcn srcn 0 PULSE({vdd/2-0.5} {vdd/2+0.5} 60n 1n 1n 99n 200n)
+Vsrcp srcp 0 PULSE({vdd/2+0.5} {vdd/2-0.5} 10n 1n 1n 99n 200n)
+Vsrcn srcn 0 PULSE({vdd/2-0.5} {vdd/2+0.5} 10n 1n 1n 99n 200n)
 Rsrcp srcp vinp 100
 Rsrcn srcn vinn 100
 
@@ -30,13 +31,11 @@ Xdut vdd 0 ibias phi1 phi2 vinp vinn voutp voutn th_top
 XCloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
-* START AT THE BIAS POINT
-.ic v(xdut.xota.o1p)=0.76 v(xdut.xota.o1n)=0.76 v(xdut.xota.vcmfb1)=0.80 v(xdut.xota.vcmfb2)=0.56
-+ v(voutp)={vdd/2} v(voutn)={vdd/2}
+.include $ROOT/benches/top_start.spice
 
 .control
 save v(vdd) i(vdd)
-tran 20p 600n
+tran 20p 600n 0 50p
 
 * FIVE PERIODS AFTER ONE WARM-UP
 let supply_current = -i(vdd)

@@ -20,9 +20,11 @@ def main():
     # Every figure is computed before the first is printed, so a failure prints none.
     for hold in holds:
         print(f"# {hold.polarity} hold from {hold.start * 1e9:.4f} ns: sampled {hold.vin_sampled:.5f} V, "
-              f"held {hold.vout_sampled:.5f} V, final {hold.final:.5f} V")
+              f"held {hold.vout_sampled:.5f} V, final {hold.final:.5f} V, output common mode "
+              f"{hold.cm_end_error_mv:.3g} mV from VDD/2 at its end")
         print(f"ts_ns = {hold.ts_ns:.4g}")
         print(f"hold_error_pct = {hold.hold_error_pct:.4g}")
+        print(f"out_cm_error_mv = {hold.cm_error_mv:.4g}")
 
 
 if __name__ == "__main__":

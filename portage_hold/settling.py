@@ -7,6 +7,7 @@ import numpy as np
 PHASE = "v(phi2)"
 OUTPUTS = ("v(voutp)", "v(voutn)")
 SOURCES = ("v(srcp)", "v(srcn)")
+SUPPLY = "v(vdd)"
 
 
 class RawFileError(ValueError):
@@ -27,6 +28,8 @@ class Hold:
     final: float
     ts_ns: float
     hold_error_pct: float
+    cm_error_mv: float  # output common mode against VDD/2 where the sample is read, magnitude
+    cm_end_error_mv: float  # the same at the end of the stretched hold
 
 
 # RAW FILE
@@ -165,10 +168,15 @@ def settling_time(t, v, t0, final, band, t_end=None):
 
 # STEP BENCH
 
-def measure_holds(vectors, band=1e-3, min_high=100e-9, window=2e-9, sample_delay=49e-9):
-    """Settling time and hold error of the last two long phi2 pulses, the positive input first."""
+def measure_holds(vectors, band=1e-3, min_high=100e-9, window=2e-9, sample_delay=49e-9,
+                  drift=0.2e-3, settled=3):
+    """Settling time and hold error of the last two long phi2 pulses, the positive input first.
+
+    The output common mode at the end of each of the last `settled` short holds before them
+    must move by at most `drift` from one to the next, or the circuit is not in its steady state.
+    """
     by_name = {name.lower(): values for name, values in vectors.items()}
-    wanted = ("time", PHASE, *OUTPUTS, *SOURCES)
+    wanted = ("time", PHASE, *OUTPUTS, *SOURCES, SUPPLY)
     missing = [name for name in wanted if name not in by_name]
     if missing:
         raise MeasurementError(f"the raw file has no vector {', '.join(missing)}")
@@ -181,7 +189,9 @@ def measure_holds(vectors, band=1e-3, min_high=100e-9, window=2e-9, sample_delay
         raise MeasurementError("time is not an increasing vector")
     phase = by_name[PHASE]
     vout = by_name[OUTPUTS[0]] - by_name[OUTPUTS[1]]
+    vcm = 0.5 * (by_name[OUTPUTS[0]] + by_name[OUTPUTS[1]])
     vin = by_name[SOURCES[0]] - by_name[SOURCES[1]]
+    supply = by_name[SUPPLY]
 
     # phi2 high level and edges
     middle = 0.5 * (phase.max() + phase.min())
@@ -190,16 +200,31 @@ def measure_holds(vectors, band=1e-3, min_high=100e-9, window=2e-9, sample_delay
         raise MeasurementError(f"{PHASE} never toggles")
     rises = crossing(t, phase, 0.5 * high, rising=True)
     falls = crossing(t, phase, 0.5 * high, rising=False)
-    pulses = []
+    long_pulses, short_stops = [], []
     for rise in rises:
         later = falls[falls > rise]
-        if later.size and later[0] - rise >= min_high:
-            pulses.append((float(rise), float(later[0])))
-    if len(pulses) < 2:
-        raise MeasurementError(f"{len(pulses)} of the phi2 pulses last at least {min_high * 1e9:.4g} ns, and two are needed")
+        if not later.size:
+            continue
+        if later[0] - rise >= min_high:
+            long_pulses.append((float(rise), float(later[0])))
+        else:
+            short_stops.append(float(later[0]))
+    if len(long_pulses) < 2:
+        raise MeasurementError(f"{len(long_pulses)} of the phi2 pulses last at least {min_high * 1e9:.4g} ns, and two are needed")
+    measured = long_pulses[-2:]
+
+    # steady state before the measured holds
+    before = [stop for stop in short_stops if stop < measured[0][0]][-settled:]
+    if len(before) < settled:
+        raise MeasurementError(f"{len(before)} short holds precede the measured ones, and {settled} are needed to show the steady state")
+    levels = [window_mean(t, vcm, stop - window, stop) for stop in before]
+    steps = np.abs(np.diff(levels))
+    if steps.max() > drift:
+        raise MeasurementError(f"the output common mode still drifts by {steps.max() * 1e3:.4g} mV from one hold to the next "
+                               f"before the measured holds, more than {drift * 1e3:.4g} mV")
 
     holds = []
-    for start, stop in pulses[-2:]:
+    for start, stop in measured:
         vin_sampled = window_mean(t, vin, start - window, start)
         final = window_mean(t, vout, stop - window, stop)
         if vin_sampled == 0:
@@ -207,10 +232,14 @@ def measure_holds(vectors, band=1e-3, min_high=100e-9, window=2e-9, sample_delay
         vout_sampled = float(np.interp(start + sample_delay, t, vout))
         ts = settling_time(t, vout, start, final, band, t_end=stop - window)
         error = 100 * abs(vout_sampled - vin_sampled) / abs(vin_sampled)
-        if not all(map(math.isfinite, (vin_sampled, final, vout_sampled, ts, error))):
+        read = start + sample_delay
+        cm_error = 1e3 * abs(np.interp(read, t, vcm) - 0.5 * np.interp(read, t, supply))
+        cm_end_error = 1e3 * abs(window_mean(t, vcm, stop - window, stop) - 0.5 * window_mean(t, supply, stop - window, stop))
+        if not all(map(math.isfinite, (vin_sampled, final, vout_sampled, ts, error, cm_error, cm_end_error))):
             raise MeasurementError(f"the hold from {start * 1e9:.4g} ns gives a figure that is not finite")
         polarity = "positive" if vin_sampled > 0 else "negative"
-        holds.append(Hold(polarity, start, stop, vin_sampled, vout_sampled, final, ts * 1e9, error))
+        holds.append(Hold(polarity, start, stop, vin_sampled, vout_sampled, final, ts * 1e9, error,
+                          cm_error, cm_end_error))
 
     if {hold.polarity for hold in holds} != {"positive", "negative"}:
         raise MeasurementError(f"the two measured holds sampled {holds[0].vin_sampled:.4g} V and {holds[1].vin_sampled:.4g} V, not one of each sign")

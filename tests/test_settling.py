@@ -21,8 +21,9 @@ COMMON = 0.9
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 # phi2 pulses as (start of the rising edge, time at full level, sampled input)
-PULSES = [(50e-9, 48.8e-9, 0.3), (150e-9, 149.8e-9, 1.0), (350e-9, 149.8e-9, -1.0)]
-MEASURED = [(150.1e-9, 300.1e-9), (350.1e-9, 500.1e-9)]
+PULSES = [(50e-9, 48.8e-9, 0.3), (150e-9, 48.8e-9, 0.3), (250e-9, 48.8e-9, 0.3),
+          (350e-9, 149.8e-9, 1.0), (550e-9, 149.8e-9, -1.0)]
+MEASURED = [(350.1e-9, 500.1e-9), (550.1e-9, 700.1e-9)]
 
 
 # RAW FILE WRITER
@@ -47,19 +48,20 @@ def exponential(elapsed, amplitude):
     return amplitude * (1 - np.exp(-elapsed / TAU))
 
 
-def step_run(response=exponential, gain=1.0, stop=520e-9):
+def step_run(response=exponential, gain=1.0, stop=720e-9, common=lambda t: np.full_like(t, COMMON)):
     t = np.arange(0, stop, 0.05e-9)
     phase, vin, vout = np.zeros_like(t), np.full_like(t, 0.3), np.zeros_like(t)
-    vin[t >= 100e-9] = 1.0
-    vin[t >= 320e-9] = -1.0
+    vin[t >= 300e-9] = 1.0
+    vin[t >= 520e-9] = -1.0
     for begin, width, sampled in PULSES:
         corners = [begin, begin + EDGE, begin + EDGE + width, begin + 2 * EDGE + width]
         phase += np.interp(t, corners, [0, VDD, VDD, 0], left=0, right=0)
         rise, fall = begin + EDGE / 2, begin + 1.5 * EDGE + width
         during = (t >= rise) & (t < fall + 1e-9)
         vout[during] = response(t[during] - rise, gain * sampled)
-    return {"time": t, "v(phi2)": phase, "v(voutp)": COMMON + vout / 2, "v(voutn)": COMMON - vout / 2,
-            "v(srcp)": COMMON + vin / 2, "v(srcn)": COMMON - vin / 2}
+    level = common(t)
+    return {"time": t, "v(phi2)": phase, "v(voutp)": level + vout / 2, "v(voutn)": level - vout / 2,
+            "v(srcp)": COMMON + vin / 2, "v(srcn)": COMMON - vin / 2, "v(vdd)": np.full_like(t, VDD)}
 
 
 def run_cli(environment):
@@ -148,13 +150,46 @@ def test_dead_output_never_enters_the_band():
 @pytest.mark.parametrize("damage, message", [
     (lambda run: run.pop("v(srcn)"), "no vector v\\(srcn\\)"),
     (lambda run: run["v(voutp)"].__setitem__(4000, np.nan), "NaN"),
-    (lambda run: run["v(phi2)"].__setitem__(run["time"] > 340e-9, 0.0), "^1 of the phi2 pulses"),
+    (lambda run: run["v(phi2)"].__setitem__(run["time"] > 540e-9, 0.0), "^1 of the phi2 pulses"),
+    (lambda run: run.pop("v(vdd)"), "no vector v\\(vdd\\)"),
+    (lambda run: run["v(phi2)"].__setitem__(run["time"] < 140e-9, 0.0), "^2 short holds precede"),
 ])
 def test_bad_runs_fail(damage, message):
     run = step_run()
     damage(run)
     with pytest.raises(MeasurementError, match=message):
         measure_holds(run)
+
+
+@pytest.mark.parametrize("rate, fails", [(0.5e-3 / 100e-9, True), (0.1e-3 / 100e-9, False)])
+def test_drifting_common_mode_fails(rate, fails):
+    run = step_run(common=lambda t: COMMON + rate * t)
+    if fails:
+        with pytest.raises(MeasurementError, match="still drifts by 0.5 mV"):
+            measure_holds(run)
+    else:
+        measure_holds(run)
+
+
+@pytest.mark.parametrize("offset", [12e-3, -12e-3])
+def test_common_mode_error_is_a_magnitude_against_half_supply(offset):
+    positive, negative = measure_holds(step_run(common=lambda t: np.full_like(t, COMMON + offset)))
+    for hold in (positive, negative):
+        assert hold.cm_error_mv == pytest.approx(12.0, rel=1e-6)
+        assert hold.cm_end_error_mv == pytest.approx(12.0, rel=1e-6)
+
+
+def test_common_mode_error_is_read_with_the_sample():
+    def dip(t):
+        level = np.full_like(t, COMMON)
+        for start, _ in MEASURED:
+            inside = (t >= start) & (t < start + 60e-9)
+            level[inside] -= 8e-3 * np.exp(-(t[inside] - start) / 20e-9)
+        return level
+
+    positive, _ = measure_holds(step_run(common=dip))
+    assert positive.cm_error_mv == pytest.approx(8.0 * math.exp(-49 / 20), rel=0.01)
+    assert positive.cm_end_error_mv == pytest.approx(0.0, abs=1e-9)
 
 
 # RAW FILE READER
@@ -198,16 +233,18 @@ def test_missing_raw_fails(tmp_path):
 
 # POST SCRIPT
 
-def test_cli_prints_four_figures_in_order(tmp_path):
-    write_raw(tmp_path / "step.raw", step_run(gain=0.998))
+def test_cli_prints_six_figures_in_order(tmp_path):
+    write_raw(tmp_path / "step.raw", step_run(gain=0.998, common=lambda t: np.full_like(t, COMMON + 3e-3)))
     done = run_cli(os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
     printed = figures(done.stdout)
-    assert [name for name, _ in printed] == ["ts_ns", "hold_error_pct", "ts_ns", "hold_error_pct"]
+    assert [name for name, _ in printed] == ["ts_ns", "hold_error_pct", "out_cm_error_mv"] * 2
     assert printed[0][1] == pytest.approx(TAU * math.log(998) * 1e9, rel=0.01)
-    assert printed[2][1] == pytest.approx(printed[0][1], rel=1e-3)
+    assert printed[3][1] == pytest.approx(printed[0][1], rel=1e-3)
     assert printed[1][1] == pytest.approx(0.2054, rel=0.01)
-    assert printed[3][1] == pytest.approx(0.2054, rel=0.01)
+    assert printed[4][1] == pytest.approx(0.2054, rel=0.01)
+    assert printed[2][1] == pytest.approx(3.0, rel=1e-3)
+    assert printed[5][1] == pytest.approx(3.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("case", ["no folder", "no file", "truncated"])
