@@ -67,22 +67,32 @@ Cw_sumn sumn vss 10f $ wire
 .ends th_sampler
 
 * BOOTSTRAPPED INPUT SWITCH
-* While on, the gate sits about 0.9 VDD above the input, so the on-resistance barely moves with
+* While on, the gate sits about 0.94 VDD above the input, so the on-resistance barely moves with
 * the signal. The boosted nodes (boot, gate) reach the input plus VDD. Gate-source, gate-drain and
-* drain-source voltages stay within VDD apart from overshoots of up to 0.3 V for about 30 ps at
-* the clock edges.
+* drain-source voltages stay within VDD apart from edge overshoots of about 0.1 V, and 0.22 V on
+* XMcas at turn-off at ss_cold.
 .subckt th_sampler_boot in out on onb vdd vss
 XMsw in gate out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ about 100 Ohm keeps the spread over the input range near 10 Ohm
-XCboot boot base sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 250 fF, several times the gate load so the boost stays near VDD
+XCboot boot base sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 500 fF against about 30 fF on the gate, so boot dips only about 0.2 V below VDD at the edges
 XMbase base gate in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the capacitor base onto the input within a few hundred ps
-XMbgnd base onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the base while the capacitor recharges
+XMbgnd base onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so at turn-off the base takes boot and gate down quickly and XMcas sees less of the boost
 XMchg vdd gate boot boot sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges the capacitor in the off phase, well on the boosted node
-XMtop boot pass gate boot sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moves the boost onto the gate in about 0.2 ns
-XMpoff pass on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XMtop off while the capacitor recharges
-XMpon pass on base vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts XMtop when the phase rises
+XMtop boot pass gate boot sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moves the boost onto the gate in about 0.3 ns
+XMpoff pass on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds XMtop off while the capacitor recharges
+XMpon pass on base vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts XMtop when the phase rises
 XMpkeep pass gate base vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps XMtop fully on at high inputs, where XMpon fades
-XMcas gate vdd cas vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps the boosted gate voltage off XMoff
+XMcas gate vdd cas vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps the boosted gate voltage off XMoff, lvt and wide to keep cas up at turn-off
 XMoff cas onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges the gate when the phase falls
+
+* BASE HOLD AT TURN-ON
+* XMbhold keeps the base grounded after onb falls, until cas shows that the gate has taken its
+* charge. A floating base would be pulled below ground by the charge that boot hands to the gate,
+* and pass with it, which puts more than VDD on XMpon and XMpoff. Once hold falls, XMcup lifts cas
+* to VDD for the rest of the phase, so XMcas holds the input minus about 0.1 V instead of the boost.
+XMbhold base hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhup hold on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, to keep the coupled overshoot of hold low
+XMhdn hold cas vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, because cas rises only to about 0.85 V at ss_cold before XMcup takes over
+XMcup cas hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends th_sampler_boot
 
 * SUMMING-NODE SWITCH
