@@ -30,11 +30,4 @@ XMldn loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=231.99 nf=12 ad=67.28 as=6
 * the Miller capacitors before the hold starts.
 XMeqn o1p phi1e o1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm is ample against the 1 MOhm stage output
 XMeqp o1p phi1eb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement for o1 near mid-supply
-
-* WIRE LOADS
-Cw_tail tail vss 20f $ wire
-Cw_foldp foldp vss 10f $ wire
-Cw_foldn foldn vss 10f $ wire
-Cw_o1p o1p vss 10f $ wire
-Cw_o1n o1n vss 10f $ wire
 .ends th_fc_stage

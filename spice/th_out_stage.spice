@@ -22,8 +22,4 @@ XCcn1 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4  matched
 XCcn2 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
 XCcn3 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
 XCcn4 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc*1/4
-
-* WIRE LOADS
-Cw_voutp voutp vss 20f $ wire
-Cw_voutn voutn vss 20f $ wire
 .ends th_out_stage
