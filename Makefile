@@ -1,6 +1,8 @@
 PYTHON ?= python3
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/portage_hold.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := signoff/th_fc_stage.toml signoff/th_out_stage.toml
 
 # Sizing targets
 TS ?= 30n
@@ -13,7 +15,7 @@ TEMP ?=
 VDD ?=
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: deps size bench test switch step-mismatch diagram
+.PHONY: deps size bench test switch step-mismatch diagram layout extract
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -24,7 +26,7 @@ size: deps
 bench:
 	signoff sim $(CONFIG) step --corner $(CORNER) $(AT)
 
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
@@ -36,3 +38,9 @@ diagram:
 
 step-mismatch:
 	$(PYTHON) scripts/step_mismatch.py --corner $(CORNER)
+
+layout:
+	$(LAYOUT_PYTHON) layout/ota_core.py
+
+extract: layout
+	set -e; for config in $(DRAWN); do signoff run $$config --only drc,pex,lvs; done

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).absolute().parents[1]
 SPICE = ROOT / "spice"
 GDS_DIR = ROOT / "build" / "gds"
 
