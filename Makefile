@@ -9,13 +9,16 @@ TS ?= 30n
 ESS ?= 0.05
 PM ?= 75
 
-# Bench conditions; TEMP and VDD default to the corner's own
+# Bench conditions: CORNER is a corner (ss_cold) or a process (ss), which takes its corner
+# nearest to TEMP; TEMP and VDD default to the corner's own
 CORNER ?= tt
 TEMP ?=
 VDD ?=
-AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+JOBS ?= 4
+BENCHES := step loop_dm loop_cm noise offset
+CONDITIONS = $(PYTHON) -m portage_hold.conditions $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
-.PHONY: deps size bench test switch step-mismatch diagram layout extract
+.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -24,7 +27,10 @@ size: deps
 	$(PYTHON) -m portage_hold.size --ts $(TS) --ess $(ESS) --pm $(PM) spice/*.spice
 
 bench:
-	signoff sim $(CONFIG) step --corner $(CORNER) $(AT)
+	set -e; conditions="$$($(CONDITIONS))"; signoff sim $(CONFIG) $(BENCHES) $$conditions -j $(JOBS)
+
+conditions:
+	@$(CONDITIONS)
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +43,7 @@ diagram:
 	$(PYTHON) scripts/block_diagram.py
 
 step-mismatch:
-	$(PYTHON) scripts/step_mismatch.py --corner $(CORNER)
+	$(PYTHON) scripts/step_mismatch.py --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)' --jobs $(JOBS)
 
 layout:
 	$(LAYOUT_PYTHON) layout/ota_core.py

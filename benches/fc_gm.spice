@@ -11,7 +11,7 @@ Xbias vdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref th_bias
 
 * INPUTS AND HELD OUTPUTS
 * The inputs sit on vcmi (0.39 V at tt), which follows the pair threshold over the corners. The
-* equaliser is off, as in hold, and each o1 source takes its side's short-circuit current.
+* o1 reset is off, as in hold, and each o1 source takes its side's short-circuit current.
 Vinp inp vcmi DC 0 AC 0.5
 Vinn inn vcmi DC 0 AC 0.5 180
 Vo1p o1p 0 0.76
@@ -21,7 +21,7 @@ Vphi1e phi1e 0 0
 Vphi1eb phi1eb 0 {vdd}
 
 * DEVICE UNDER TEST
-Xfc vdd 0 inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 phi1e phi1eb th_fc_stage
+Xfc vdd 0 inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 vo1ref phi1e phi1eb th_fc_stage
 
 .control
 op

@@ -25,7 +25,7 @@ Rsrcn srcn vinn 100
 * BLOCKS
 Xbias vdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref th_bias
 Xsam vdd 0 phi1 phi2 vinp vinn vcmi sump sumn yp yn phi1e phi1eb phi2g phi2gb th_sampler
-Xfc vdd 0 inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 phi1e phi1eb th_fc_stage
+Xfc vdd 0 inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 vo1ref phi1e phi1eb th_fc_stage
 Xout vdd 0 o1p o1n outp outn vcmfb2 th_out_stage
 Xcm vdd 0 o1p o1n yp yn vcmo vbp2ref vo1ref vbn1ref n1 n2 phi1e phi1eb phi2g phi2gb th_cmfb
 XCloadp yp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21

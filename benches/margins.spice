@@ -23,7 +23,7 @@ set n = msky130_fd_pr__nfet_01v8
 let tail_margin_mv = 1000 * (@m.xfc.xmtail.{$p}[vds] - @m.xfc.xmtail.{$p}[vdsat])
 let margins = vector(6)
 let index = 0
-foreach device xminp.$p xmsinkp.$n xmsinkcp.$n xmncp.$n xmpcp.$p xmldp.$p
+foreach device xminp.$p xmsinkp.$n xmsinkcp1.$n xmncp.$n xmpcp.$p xmldp.$p
   let margins[index] = @m.xfc.{$device}[vds] - @m.xfc.{$device}[vdsat]
   let index = index + 1
 end

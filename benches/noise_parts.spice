@@ -28,8 +28,9 @@ set n = msky130_fd_pr__nfet_01v8
 set pl = msky130_fd_pr__pfet_01v8_lvt
 set nl = msky130_fd_pr__nfet_01v8_lvt
 let first_sq = 0
-foreach device xmtail.$p xminp.$p xminn.$p xmsinkp.$n xmsinkn.$n xmsinkcp.$n xmsinkcn.$n
-+ xmncp.$n xmncn.$n xmpcp.$p xmpcn.$p xmldp.$p xmldn.$p xmeqn.$nl xmeqp.$pl
+foreach device xmtail.$p xminp.$p xminn.$p xmsinkp.$n xmsinkn.$n xmsinkcp1.$n xmsinkcp2.$n xmsinkcp3.$n
++ xmsinkcp4.$n xmsinkcn1.$n xmsinkcn2.$n xmsinkcn3.$n xmsinkcn4.$n xmncp.$n xmncn.$n xmpcp.$p xmpcn.$p
++ xmldp.$p xmldn.$p xmrsn1.$nl xmrsn2.$nl xmrsp1.$pl xmrsp2.$pl
   let first_sq = first_sq + onoise_total.m.xfc.{$device}^2
 end
 let output_sq = 0

@@ -89,6 +89,18 @@ def read_devices(cell):
     return devices
 
 
+def merged(devices, stem):
+    """Separate single-finger units stem1, stem2, ... drawn as one device with a finger each."""
+    parts = [device for name, device in devices.items() if name[len(stem):].isdigit() and name.startswith(stem)]
+    if not parts:
+        raise SystemExit(f"{stem} has no units in the netlist")
+    first = parts[0]
+    for part in parts:
+        if (part.model, part.nets, part.w, part.l, part.nf) != (first.model, first.nets, first.w, first.l, 1):
+            raise SystemExit(f"the units of {stem} must be equal single fingers on the same nets")
+    return Device(stem, first.model, first.nets, first.w * len(parts), first.l, len(parts))
+
+
 # SHAPES
 
 class Shapes:
@@ -468,10 +480,11 @@ def fc_stage():
     devices = read_devices("th_fc_stage")
     d = {
         "T": devices["XMtail"], "A": devices["XMinp"], "B": devices["XMinn"],
-        "S": devices["XMsinkp"], "Z": devices["XMsinkn"], "P": devices["XMsinkcp"],
-        "N": devices["XMsinkcn"], "C": devices["XMncp"], "D": devices["XMncn"],
-        "E": devices["XMpcp"], "F": devices["XMpcn"], "Q": devices["XMeqn"],
-        "R": devices["XMeqp"], "L": devices["XMldp"], "M": devices["XMldn"],
+        "S": devices["XMsinkp"], "Z": devices["XMsinkn"], "P": merged(devices, "XMsinkcp"),
+        "N": merged(devices, "XMsinkcn"), "C": devices["XMncp"], "D": devices["XMncn"],
+        "E": devices["XMpcp"], "F": devices["XMpcn"], "G": devices["XMrsn1"],
+        "H": devices["XMrsn2"], "J": devices["XMrsp1"], "K": devices["XMrsp2"],
+        "L": devices["XMldp"], "M": devices["XMldn"],
     }
 
     # TAIL AND PAIR
@@ -488,14 +501,16 @@ def fc_stage():
     order = centroid(d["S"].nf // 2).translate(str.maketrans("AB", "SZ"))
     half = len(order) // 2
     left, right = units(order[:half], d), units(order[half:], d)
-    sinks = ([dummy(left[0], "vss")] + left + singles("P< N>", d) + right
-             + [dummy(right[-1], "vss")])
+    if d["P"].nf % 4:
+        raise SystemExit("XMsinkcp needs its units in multiples of 4 for its own centroid")
+    shares = units(centroid(d["P"].nf // 2).translate(str.maketrans("AB", "PN")), d)
+    sinks = [dummy(left[0], "vss")] + left + shares + right + [dummy(right[-1], "vss")]
 
-    # CASCODES AND EQUALISER
+    # CASCODES AND O1 RESET
     pcasc_left, pcasc_right = split_singles("E", "F", d)
-    pcasc_left = singles("R>", d) + pcasc_left
+    pcasc_left = singles("J> K<", d) + pcasc_left
     ncasc_left, ncasc_right = split_singles("C", "D", d)
-    ncasc = ncasc_left + singles("Q>", d) + ncasc_right
+    ncasc = ncasc_left + singles("G> H<", d) + ncasc_right
 
     # LOADS
     # Two rows, the second the first with the devices exchanged.
@@ -506,7 +521,7 @@ def fc_stage():
         loads.append([dummy(fingers[0], "vdd")] + fingers + [dummy(fingers[-1], "vdd")])
 
     order = ["inp", "inn", "tail", "foldp", "foldn", "o1p", "o1n", "loadp", "loadn",
-             "vbn", "vcmfb1", "vbnc", "phi1e", "vbpc", "phi1eb", "vbp", "vss", "vdd"]
+             "vbn", "vcmfb1", "vbnc", "vo1ref", "phi1e", "vbpc", "phi1eb", "vbp", "vss", "vdd"]
     tiers = [
         make_tier([(tail_half, "vdd", True), (pair, "tail", True), (tail_half, "vdd", True)], order),
         make_tier([(sinks, "vss", False)], order),
@@ -525,7 +540,7 @@ def fc_stage():
             add_trunk(extra, tiers, net, x)
     for net, x in spread_trunks(tiers, [("foldp", "foldn"), ("loadp", "loadn")]).items():
         add_trunk(extra, tiers, net, x)
-    label_ports(extra, tiers, "vdd vss inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 phi1e phi1eb".split())
+    label_ports(extra, tiers, "vdd vss inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 vo1ref phi1e phi1eb".split())
     write("th_fc_stage", tiers, extra)
 
 

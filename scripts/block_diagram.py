@@ -22,7 +22,7 @@ LABEL_SIZE = 7
 BLOCKS = {
     "th_sampler": (1.2, 4.2, 2.8, 2.8, "1 pF per side,\ninput, summing, flip\nand reset switches,\nphase conditioning"),
     "th_bias": (1.2, 0.6, 2.8, 2.8, "cascode mirrors,\nvcmi replica,\nvcmo divider,\nCMFB refresh levels"),
-    "th_fc_stage": (6.0, 5.0, 2.8, 1.8, "PMOS pair, fold sinks,\ncascodes, o1 equaliser"),
+    "th_fc_stage": (6.0, 5.0, 2.8, 1.8, "PMOS pair, fold sinks,\ncascodes, o1 reset"),
     "th_out_stage": (11.0, 5.0, 2.8, 1.8, "CS driver, PMOS source,\nMiller Cc with Rc"),
     "th_cmfb": (8.0, 1.0, 4.2, 2.2, "switched-capacitor loops\nloop 1 on o1, loop 2 on the outputs"),
 }

@@ -12,33 +12,30 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from portage_hold.conditions import ConditionError, resolve  # noqa: E402
 from portage_hold.settling import measure_holds, read_raw  # noqa: E402
 
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-# process, vdd, temperature, passives (res and cap together)
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical"),
-    "ss_cold": ("ss", 1.62, -40, "high"),
-    "ss_hot": ("ss", 1.62, 85, "high"),
-    "ff_hot": ("ff", 1.98, 85, "low"),
-}
-END_OF_TRACK = 449.5e-9        # s, just before phi1 falls for the last hold
+END_OF_TRACK = 1098.5e-9       # s, just before phi1 falls for the first measured hold
 
 
-def header(corner, seed):
-    process, vdd, temp, passives = CORNERS[corner]
-    level = "nom" if passives == "typical" else passives
+def header(conditions, seed):
+    corner = conditions.corner
+    level = "nom" if corner.res == "typical" else corner.res
+    passives = "typical" if corner.res == "typical" else corner.res
+    temp = corner.temp if conditions.temp is None else conditions.temp
+    vdd = corner.vdd if conditions.vdd is None else conditions.vdd
     lines = [".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    continuous = [f"parameters_fet_{process}", f"parameters_res_{level}", f"parameters_cap_{level}",
+    continuous = [f"parameters_fet_{corner.process}", f"parameters_res_{level}", f"parameters_cap_{level}",
                   "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
                   "models_capacitors"]
     lines += [f".include {COMBINED}/continuous/{name}.spice" for name in continuous]
-    lines += [f".include {COMBINED}/corners/{process}.spice",
-              f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+    lines += [f".include {COMBINED}/corners/{corner.process}.spice",
+              f".include {COMBINED}/corners/{corner.process}/specialized_cells.spice",
               f".include {COMBINED}/rescap/res_{passives}__cap_{passives}.spice",
               f".include {COMBINED}/rescap/res_{passives}__cap_{passives}__lin.spice",
-              f".option seed={seed}", f".temp {temp}"]
+              f".option seed={seed}", f".temp {temp:g}"]
     return lines, vdd
 
 
@@ -53,7 +50,7 @@ def deck(corner, seed):
         if lower.startswith(".param vdd"):
             line = f".param vdd={vdd}"
         if lower.startswith("write step.raw"):
-            line = "write step.raw v(phi2) v(voutp) v(voutn) v(srcp) v(srcn) v(xdut.xota.o1p) v(xdut.xota.o1n)"
+            line += " v(xdut.xota.o1p) v(xdut.xota.o1n)"
         if lower.startswith("save "):
             line += " v(xdut.xota.o1p) v(xdut.xota.o1n)"
         out.append(line.replace("$ROOT", str(ROOT)))
@@ -79,16 +76,23 @@ def run(corner, seed, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/step_mismatch.py")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", help="a corner (ss_cold) or a process (ss) with --temp")
+    parser.add_argument("--temp", default=None)
+    parser.add_argument("--vdd", default=None)
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=None)
     args = parser.parse_args(argv)
 
+    try:
+        conditions = resolve(args.corner, args.temp, args.vdd)
+    except ConditionError as error:
+        print(f"step_mismatch: {error}", file=sys.stderr)
+        return 2
     out = args.out or Path(tempfile.mkdtemp(prefix="step_mismatch_"))
     seeds = range(1, args.samples + 1)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda seed: run(args.corner, seed, out / f"seed_{seed}"), seeds))
+        results = list(pool.map(lambda seed: run(conditions, seed, out / f"seed_{seed}"), seeds))
 
     ts = []
     o1 = []
@@ -98,7 +102,7 @@ def main(argv=None):
         print(f"seed {seed:2d}: {figures}, o1p - o1n {o1_diff * 1e3:.3f} mV at the end of track")
         ts += [hold.ts_ns for hold in holds]
         o1.append(o1_diff * 1e3)
-    print(f"# {args.corner}, {len(results)} samples, runs in {out}")
+    print(f"# {' '.join(conditions.signoff_arguments())}, {len(results)} samples, runs in {out}")
     print(f"ts_ns_max = {max(ts):.4g}")
     print(f"ts_ns_mean = {sum(ts) / len(ts):.4g}")
     print(f"o1_diff_mv_sigma = {float(np.std(o1, ddof=1)):.4g}")

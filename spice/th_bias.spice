@@ -2,13 +2,22 @@
 .subckt th_bias vdd vss ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref
 
 * REFERENCE AND NMOS SINK BIAS
+* The vbp and vbn branches are three and two copies of the reference geometry, so vbp and
+* vbn keep their levels while their 20 pF and 6 pF of gates charge three and two times faster
+* at start-up.
 XMrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  diode at the fold-sink density, so vbn copies its V_GS
-XMbn1d vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
-XMbn2 vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  feeds the PMOS diode
+XMbn1da vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
+XMbn1db vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
+XMbn2a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  feeds the PMOS diode
+XMbn2b vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
+XMbn2c vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
 
 * PMOS SOURCE BIAS
-XMbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  diode at the tail and load density
-XMbp3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  closes the vbn branch
+XMbpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  diode at the tail and load density
+XMbpdb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
+XMbpdc vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
+XMbp3a vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  closes the vbn branch
+XMbp3b vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
 
 * NMOS CASCODE BIAS
 * The bottom device runs in triode at the cascode gate voltage, which puts the fold nodes about
@@ -46,19 +55,21 @@ XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=57.99 nf=3 ad=16.82 as=16.
 XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.13 nf=1 ad=6.128 as=6.128 pd=42.84 ps=42.84 $ size:pcasc/4x1
 XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.24 nf=1 ad=2.1 as=2.1 pd=15.06 ps=15.06 $ size:ncasc/4x1  holds rfold at the fold level
 XMrsk rfold vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=20.73 nf=3 ad=6.012 as=6.012 pd=43.2 ps=43.2 $ size:sink*0.69/12x3
-XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ one of the four fingers of the common-mode share, diode through XMrnc
+XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ one of the four units of the common-mode share, diode through XMrnc
 
 * LOOP 2 REFRESH LEVELS
-* vo1ref is the driver's V_GS at a tenth of the stage current. vbp2ref is the V_SG of one source
-* finger carrying the current of a second driver finger at vo1ref, so the sources match the
-* drivers that loop 1 sets. The second driver finger is cascoded to the fold level, which keeps it
-* saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the factor that
-* offsets its higher V_SD and its feed's lower V_DS at tt.
-XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16.83 nf=2 ad=4.881 as=4.881 pd=34.82 ps=34.82 $ size:tail@16.3u  a tenth of the output stage current
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.76 nf=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ size:drv/10x1  one driver finger
-XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.76 nf=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ size:drv/10x1  second driver finger, feeds the source replica
-XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=4.21 nf=2 ad=1.221 as=1.221 pd=9.58 ps=9.58 $ size:ncasc@16.3u
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2.93 nf=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 $ size:psrc*0.9/10x1  one source finger
+* vo1ref is the V_GS of one driver finger at its share of the stage current. vbp2ref is the V_SG of
+* one source finger carrying the current of a second driver finger at vo1ref, so the sources match
+* the drivers that loop 1 sets. ngspice picks a model bin by a device's total width and evaluates it
+* at the finger width, so the stage has fingers just above 7 um, in the wide bin, and a single
+* finger is the same model as one of them. The second driver finger is cascoded to the fold level,
+* which keeps it saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the
+* factor that offsets its higher V_SD and its feed's lower V_DS at tt.
+XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=42.12 nf=4 ad=12.21 as=12.21 pd=86.56 ps=86.56 $ size:tail@40.8u  a quarter of one side of the output stage, one driver finger
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.1 nf=1 ad=2.059 as=2.059 pd=14.78 ps=14.78 $ size:drv*1.03/4x1  one driver finger
+XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.1 nf=1 ad=2.059 as=2.059 pd=14.78 ps=14.78 $ size:drv*1.03/4x1  a second driver finger, feeds the source replica
+XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=10.53 nf=2 ad=3.054 as=3.054 pd=22.22 ps=22.22 $ size:ncasc@40.8u
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.32 nf=1 ad=2.123 as=2.123 pd=15.22 ps=15.22 $ size:psrc*0.9/4x1  one source finger
 
 * DECOUPLING
 XCdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF on every reference

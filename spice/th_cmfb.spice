@@ -7,8 +7,8 @@ XCs2p voutp vcmfb2 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF, a divider 
 XCs2n voutn vcmfb2 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ matched to XCs2p
 
 * LOOP 2 REFRESH
-XCr2p r2pt r2pb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF, as large as the sense capacitor, so the loops settle within about 1 us at every corner
-XCr2n r2nt r2nb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ matched to XCr2p
+XCr2p r2pt r2pb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 $ 200 fF, twice the sense capacitor, so the loops settle within a few periods after start-up
+XCr2n r2nt r2nb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 $ matched to XCr2p
 Xs2a r2pt vcmo phi1e phi1eb vdd vss th_cmfb_switch
 Xs2b r2pb vbp2ref phi1e phi1eb vdd vss th_cmfb_switch
 Xs2c r2nt vcmo phi1e phi1eb vdd vss th_cmfb_switch
@@ -24,8 +24,8 @@ XCs1p o1p vcmfb1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF, kept small be
 XCs1n o1n vcmfb1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ matched to XCs1p
 
 * LOOP 1 REFRESH
-XCr1p r1pt r1pb sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF, as large as the sense capacitor
-XCr1n r1nt r1nb sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ matched to XCr1p
+XCr1p r1pt r1pb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF, twice the sense capacitor
+XCr1n r1nt r1nb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ matched to XCr1p
 Xs1a r1pt vo1ref phi1e phi1eb vdd vss th_cmfb_switch
 Xs1b r1pb vbn1ref phi1e phi1eb vdd vss th_cmfb_switch
 Xs1c r1nt vo1ref phi1e phi1eb vdd vss th_cmfb_switch

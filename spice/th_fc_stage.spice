@@ -1,5 +1,5 @@
 * PMOS-input folded-cascode first stage
-.subckt th_fc_stage vdd vss inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 phi1e phi1eb
+.subckt th_fc_stage vdd vss inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 vo1ref phi1e phi1eb
 
 * TAIL AND INPUT PAIR
 * The pair is regular pfet_01v8 for its 5.86 mV um mismatch slope, so its wells sit on the
@@ -11,9 +11,17 @@ XMinn foldn inn tail tail sky130_fd_pr__pfet_01v8 L=0.61 W=148.18 nf=8 ad=42.97 
 * FOLD SINKS
 * An eighth of each sink current takes its gate from loop 1 of the common-mode feedback.
 XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=82.92 nf=12 ad=24.05 as=24.05 pd=172.8 ps=172.8 $ size:sink*0.69/12  V_dsat near 0.25 V so it stays saturated under o1, WL near 280 um2 for offset
-XMsinkcp foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8.52 nf=4 ad=2.471 as=2.471 pd=19.36 ps=19.36 $ an eighth of the sink current at L 2, so its mismatch adds 0.27 mV at the input, while its gate stays small beside the 50 fF sense capacitors
+* Each common-mode share is four separate 2.13 um devices, so that its replica in th_bias is
+* one of them in the same model bin.
+XMsinkcp1 foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ an eighth of the sink current at L 2, so its mismatch adds 0.27 mV at the input, while its gate stays small beside the 50 fF sense capacitors
+XMsinkcp2 foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMsinkcp3 foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMsinkcp4 foldp vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
 XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=82.92 nf=12 ad=24.05 as=24.05 pd=172.8 ps=172.8 $ size:sink*0.69/12  matched to XMsinkp
-XMsinkcn foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8.52 nf=4 ad=2.471 as=2.471 pd=19.36 ps=19.36 $ matched to XMsinkcp
+XMsinkcn1 foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ matched to XMsinkcp
+XMsinkcn2 foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMsinkcn3 foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMsinkcn4 foldn vcmfb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
 
 * CASCODES
 XMncp o1p vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=28.97 nf=2 ad=8.401 as=8.401 pd=59.1 ps=59.1 $ size:ncasc  gm/ID 14, low V_dsat under o1
@@ -25,9 +33,13 @@ XMpcn o1n vbpc loadn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=84.54 nf=6 ad=24.52 as=
 XMldp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=231.99 nf=12 ad=67.28 as=67.28 pd=470.9 ps=470.9 $ size:pload  gm/ID 8 at the pair current, so the fold slews alike both ways; L 4 for offset
 XMldn loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=231.99 nf=12 ad=67.28 as=67.28 pd=470.9 ps=470.9 $ size:pload  matched to XMldp
 
-* O1 EQUALISER
-* Shorting o1p to o1n in track keeps the open first stage from storing A1 times its offset on
-* the Miller capacitors before the hold starts.
-XMeqn o1p phi1e o1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm is ample against the 1 MOhm stage output
-XMeqp o1p phi1eb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement for o1 near mid-supply
+* O1 RESET
+* In track both o1 nodes are held at vo1ref, so every hold starts with the drivers at their bias.
+* Shorting o1p to o1n alone leaves o1's common mode free, and after start-up at ss_cold it can stay
+* low in track, so that each hold starts with the outputs high and the tail starved by the common
+* mode that the sampling capacitors carry to the pair.
+XMrsn1 o1p phi1e vo1ref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a few kOhm is ample against the 1 MOhm stage output
+XMrsn2 o1n phi1e vo1ref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMrsn1
+XMrsp1 o1p phi1eb vo1ref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ complement for o1 near mid-supply
+XMrsp2 o1n phi1eb vo1ref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMrsp1
 .ends th_fc_stage

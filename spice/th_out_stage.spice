@@ -2,12 +2,12 @@
 .subckt th_out_stage vdd vss o1p o1n voutp voutn vcmfb2
 
 * DRIVERS
-XMdrp voutp o1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=27.6 nf=10 ad=8.004 as=8.004 pd=61 ps=61 $ size:drv/10  gm2 near 2 mS at gm/ID 12 for the second pole
-XMdrn voutn o1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=27.6 nf=10 ad=8.004 as=8.004 pd=61 ps=61 $ size:drv/10  matched to XMdrp
+XMdrp voutp o1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=28.4 nf=4 ad=8.236 as=8.236 pd=59.12 ps=59.12 $ size:drv*1.03/4  gm2 near 2 mS at gm/ID 12 for the second pole, fingers of 7.1 um in the wide model bin like its replica
+XMdrn voutn o1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=28.4 nf=4 ad=8.236 as=8.236 pd=59.12 ps=59.12 $ size:drv*1.03/4  matched to XMdrp
 
 * CURRENT SOURCES
-XMsrp voutp vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32.5 nf=10 ad=9.425 as=9.425 pd=70.8 ps=70.8 $ size:psrc/10  gm/ID 7 keeps gm_p/gm2 near 0.6 for noise
-XMsrn voutn vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32.5 nf=10 ad=9.425 as=9.425 pd=70.8 ps=70.8 $ size:psrc/10  matched to XMsrp
+XMsrp voutp vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32.52 nf=4 ad=9.431 as=9.431 pd=67.36 ps=67.36 $ size:psrc/4  gm/ID 7 keeps gm_p/gm2 near 0.6 for noise
+XMsrn voutn vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32.52 nf=4 ad=9.431 as=9.431 pd=67.36 ps=67.36 $ size:psrc/4  matched to XMsrp
 
 * MILLER COMPENSATION
 * The bottom plate (c1) faces the low-impedance output to keep its substrate capacitance off o1.

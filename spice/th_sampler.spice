@@ -55,7 +55,7 @@ XMgbn phi2gb phi2g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=1.16 as=1.
 XMgbp phi2gb phi2g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ twice the nfet for even edges
 
 * WIRE LOADS
-* Each conditioned phase also clocks eight CMFB switches and the o1 equaliser in the OTA.
+* Each conditioned phase also clocks eight CMFB switches and the o1 reset switches in the OTA.
 Cw_phi1e phi1e vss 50f $ wire
 Cw_phi1eb phi1eb vss 50f $ wire
 Cw_phi2g phi2g vss 50f $ wire
@@ -108,6 +108,6 @@ XMp a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=
 
 * OUTPUT RESET SWITCH
 .subckt th_sampler_reset a b on onb vdd vss
-XMn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low half of the output range
-XMp a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ high half, sized for well under 5 kOhm at tt
+XMn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ low half of the output range
+XMp a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ high half
 .ends th_sampler_reset
