@@ -64,16 +64,32 @@ Vpinbn xsam.xinn.boot pinbn1 DC {pin_bn}
 Rpinbn pinbn1 pinbn2 {rpin} noisy=0
 Lpinbn pinbn2 xsam.xinn.base {lpin}
 
+* GUIDES
+* o1p and o1n are pulled to their levels at the end of the clocked hold through 1 kOhm and 1 GH
+* for the analyses, and are 1 TOhm and 1 pH in any transient. Newton alone falls back to gmin stepping at some corners, which lands on the
+* latched hold. At the clocked state the guides carry almost no current, and the check below
+* refuses an operating point that they had to force.
+.param rguide=1T lguide=1p
+Vgd1p gd1p1 0 DC {ns_o1p}
+Rgd1p gd1p1 gd1p2 {rguide} noisy=0
+Lgd1p gd1p2 o1p {lguide}
+Vgd1n gd1n1 0 DC {ns_o1n}
+Rgd1n gd1n1 gd1n2 {rguide} noisy=0
+Lgd1n gd1n2 o1n {lguide}
+
 * START
 * The static hold has a second, latched solution (the common-mode path through the sampling
 * capacitors has a gain above one), so .op starts from nodesets taken at the end of the clocked
 * hold. The defaults below only seed the first run.
 .param ns_sump=0.39 ns_sumn=0.39 ns_o1p=0.76 ns_o1n=0.76 ns_vcmfb1=0.8 ns_vcmfb2=0.56
 .param ns_yp={vdd/2} ns_yn={vdd/2} ns_tail=1.45 ns_foldp=0.35 ns_foldn=0.35
+.param ns_loadp=1.45 ns_loadn=1.45 ns_zp=0.76 ns_zn=0.76 ns_topp={vdd/2} ns_topn={vdd/2}
 .nodeset v(sump)={ns_sump} v(sumn)={ns_sumn} v(inn)={ns_sump} v(inp)={ns_sumn}
 + v(o1p)={ns_o1p} v(o1n)={ns_o1n} v(n1)={ns_vcmfb1} v(vcmfb1)={ns_vcmfb1}
 + v(n2)={ns_vcmfb2} v(vcmfb2)={ns_vcmfb2} v(yp)={ns_yp} v(yn)={ns_yn} v(outp)={ns_yp} v(outn)={ns_yn}
 + v(xfc.tail)={ns_tail} v(xfc.foldp)={ns_foldp} v(xfc.foldn)={ns_foldn}
++ v(xfc.loadp)={ns_loadp} v(xfc.loadn)={ns_loadn} v(xout.zp)={ns_zp} v(xout.zn)={ns_zn}
++ v(xsam.topp)={ns_topp} v(xsam.topn)={ns_topn}
 * The common-mode loops start at their refresh levels and the summing plates at vcmi, which a first
 * .op gives at this corner. A summing plate far from vcmi would dump its charge on vcmi at the
 * first track, and vcmi recovers from that with about 2 uA.
@@ -98,7 +114,7 @@ alterparam ic_yn = $&v(vcmo)
 reset
 save yp yn sump sumn o1p o1n n1 n2 vcmfb1 vcmfb2 v(xsam.topp) v(xsam.topn)
 + v(xsam.xinp.boot) v(xsam.xinp.base) v(xsam.xinn.boot) v(xsam.xinn.base)
-+ v(xfc.tail) v(xfc.foldp) v(xfc.foldn) lpinsp#branch lpinsn#branch lpin1p#branch lpin1n#branch
++ v(xfc.tail) v(xfc.foldp) v(xfc.foldn) v(xfc.loadp) v(xfc.loadn) v(xout.zp) v(xout.zn) lpinsp#branch lpinsn#branch lpin1p#branch lpin1n#branch
 + lpin2p#branch lpin2n#branch lpinbp#branch lpinbn#branch
 tran 0.1n 1.048u 0 0.1n
 let hold_end = length(time) - 1
@@ -123,6 +139,12 @@ let syn = v(yn)
 let stail = v(xfc.tail)
 let sfoldp = v(xfc.foldp)
 let sfoldn = v(xfc.foldn)
+let sloadp = v(xfc.loadp)
+let sloadn = v(xfc.loadn)
+let szp = v(xout.zp)
+let szn = v(xout.zn)
+let stopp = v(xsam.topp)
+let stopn = v(xsam.topn)
 
 * STEADY STATE
 * The high-impedance nodes must end this hold where they ended the one before.
@@ -138,12 +160,14 @@ foreach pin sp sn 1p 1n 2p 2n bp bn
   let value = d{$pin}[hold_end]
   alterparam pin_{$pin} = $&value
 end
-foreach node sump sumn o1p o1n vcmfb1 vcmfb2 yp yn tail foldp foldn
+foreach node sump sumn o1p o1n vcmfb1 vcmfb2 yp yn tail foldp foldn loadp loadn zp zn topp topn
   let value = s{$node}[hold_end]
   alterparam ns_{$node} = $&value
 end
 alterparam rpin = 1m
 alterparam lpin = 1G
+alterparam rguide = 1k
+alterparam lguide = 1G
 reset
 save all
 op
@@ -157,8 +181,9 @@ foreach pin sp sn 1p 1n 2p 2n bp bn
   let pull = max(pull, abs(lpin{$pin}#branch))
 end
 let pin_current_na = 1e9 * pull
-echo "# .op against the end of the clocked hold $&op_error_mv mV, largest pin current $&pin_current_na nA"
-if tran1.hold_drift_mv > 1 or op_error_mv > 5
+let guide_current_na = 1e9 * max(abs(lgd1p#branch), abs(lgd1n#branch))
+echo "# .op against the end of the clocked hold $&op_error_mv mV, largest pin current $&pin_current_na nA, guide current $&guide_current_na nA"
+if tran1.hold_drift_mv > 1 or op_error_mv > 5 or guide_current_na > 1000
   echo "# the operating point is not the clocked one, so no figure is printed"
   quit
 end

@@ -104,32 +104,39 @@ echo "# positive path, both loops held: return ratio $&pos_gain_1k below zero at
 echo "pos_gain_1k = $&pos_gain_1k"
 
 * KICK IN STATIC HOLD
-* The kicked common mode must come back without ringing and at the pace of the loops. The tail
-* from 20% to 2% of the peak gives the decay time constant, printed against 1 / (2 pi f_c) of the
-* loop kicked, and the excursion past the rest level is printed as a share of the peak (8.8% is
-* the ringing of a two-pole loop with 60 deg of margin). The pins become 1 MOhm and 1 kH, because
-* the flux of 1 GH stalls the time step and 1 mOhm turns the rounding of the start levels into
-* large currents. They still hold the operating point and are open above 100 kHz.
+* The kicked common mode, less the same static hold without the kick, must come back without
+* ringing and at the pace of the loops. Its tail from 20% to 2% of the peak gives the decay time
+* constant, printed against 1 / (2 pi f_c) of the loop kicked, and the excursion past the rest
+* level is printed as a share of the peak (8.8% is the ringing of a two-pole loop with 60 deg of
+* margin). The guides are off and the pins become 1 MOhm and 1 kH, because the flux of 1 GH stalls
+* the time step and 1 mOhm turns the rounding of the start levels into large currents. They still
+* hold the operating point and are open above 100 kHz.
 alterparam clocks = 0
 alterparam rpin = 1meg
+alterparam rguide = 1T
+alterparam lguide = 1p
 alterparam lpin = 1k
 foreach loop 1 2
   if $loop = 1
-    alterparam kick1 = 2u
-    alterparam kick2 = 0
     set node = o1
     set ugf = $ugf_1
   else
-    alterparam kick1 = 0
-    alterparam kick2 = 2u
     set node = y
     set ugf = $ugf_2
   end
+  alterparam kick1 = 0
+  alterparam kick2 = 0
   reset
   save v({$node}p) v({$node}n)
   tran 0.5n 1.1u
-  let excursion = (v({$node}p) + v({$node}n)) / 2
-  let excursion = excursion - excursion[0]
+  linearize v({$node}p) v({$node}n)
+  let rest = (v({$node}p) + v({$node}n)) / 2
+  set rest_plot = $curplot
+  alterparam kick{$loop} = 2u
+  reset
+  tran 0.5n 1.1u
+  linearize v({$node}p) v({$node}n)
+  let excursion = (v({$node}p) + v({$node}n)) / 2 - {$rest_plot}.rest
   let peak = vecmax(excursion)
   let peak_time = vecmax(time * (excursion eq peak))
   let after = time gt peak_time

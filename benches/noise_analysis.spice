@@ -37,7 +37,7 @@ foreach pin sp sn 1p 1n 2p 2n bp bn
   let value = tran1.d{$pin}[tran1.track_end]
   alterparam pin_{$pin} = $&value
 end
-foreach node sump sumn o1p o1n vcmfb1 vcmfb2 yp yn tail foldp foldn
+foreach node sump sumn o1p o1n vcmfb1 vcmfb2 yp yn tail foldp foldn loadp loadn zp zn topp topn
   let value = tran1.s{$node}[tran1.track_end]
   alterparam ns_{$node} = $&value
 end

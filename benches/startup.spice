@@ -34,14 +34,14 @@ XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 .control
 save v(vdd) v(voutp) v(voutn)
-tran 20p 4u uic
+tran 0.1n 3.2u 0 0.1n uic
 
 * COMMON MODE AT THE END OF EVERY HOLD
-* The waveforms are put on the 20 ps grid of the tran, so each sample is one index.
+* The waveforms are put on the 0.1 ns grid of the tran, so each sample is one index.
 linearize v(vdd) v(voutp) v(voutn)
 let step = time[1] - time[0]
 let cm_error = abs((v(voutp) + v(voutn))/2 - v(vdd)/2)
-let periods = 40
+let periods = 32
 let settle = -1
 let k = periods - 1
 while k >= 0

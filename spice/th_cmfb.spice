@@ -19,7 +19,7 @@ Xs2g r2nt voutn phi2g phi2gb vdd vss th_cmfb_switch
 Xs2h r2nb vcmfb2 phi2g phi2gb vdd vss th_cmfb_switch
 
 * LOOP 1 SENSE
-* vcmfb1 drives a quarter of the fold sinks, so a rising o1 common mode pulls o1 down.
+* vcmfb1 drives an eighth of the fold sinks, so a rising o1 common mode pulls o1 down.
 XCs1p o1p vcmfb1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF, kept small because it loads o1 and the second pole
 XCs1n o1n vcmfb1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ matched to XCs1p
 

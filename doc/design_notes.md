@@ -58,3 +58,93 @@ The small-signal benches pin the sampling capacitors to their end-of-transient v
 closes the positive common-mode path above at DC as well. .op then found a latched solution with
 the tail cut off and the outputs at 1.68 V. The benches give .nodeset at the nominal levels, and
 the operating point lands on the clocked one.
+
+# Closing the corners
+
+Failures met while closing the corners on the schematic, each with its cause and fix. Figures are
+from `signoff sim` runs of the benches named, on the schematic, unless a note says otherwise.
+
+## Pinned operating points landed on the latched hold
+
+The small-signal benches pinned each state-holding capacitor through 1 GOhm. In static hold the
+common-mode path from the outputs through the sampling capacitors to the pair has a return ratio
+near -100 at 1 kHz with both common-mode loops held (loop_cm, tt), so a static hold has a second,
+latched solution, and .op found it at ss_hot and ff_hot (737 and 714 mV from the clocked state).
+The four benches now share `benches/hold_fixture.spice`. Its pins are 1 TOhm and 1 pH while the
+clocks run and 1 mOhm and 1 GH for the analyses, its nodesets are the node voltages at the end of
+the clocked hold, set by `alterparam` and `reset`, and it prints no figure when .op is more than
+5 mV from the end of the hold or the hold-to-hold drift exceeds 1 mV.
+
+## Pins that stall or fight the transient
+
+A 1 GH inductor in the running transient stopped it with "timestep too small", and a 1 TOhm pin
+beside it left its inner node undefined. The pins are therefore switched by parameters. A later
+transient of a bench (the common-mode kick) uses 1 MOhm and 1 kH: the flux of 1 GH stalls the
+step, and with 1 mOhm the rounding of the start levels in the .ic lines drove 100 uA through the
+pins.
+
+## Common-mode loops started far from their steady state
+
+The benches started from the tt levels of o1, vcmfb1, vcmfb2 and the outputs, so at ss_cold the
+sense capacitors held a 0.2 V error that the refresh removed by a factor of about 0.7 a period.
+The summing plates also started far from vcmi, and the charge that they dumped on vcmi at the
+first track took about 2 uA of the vcmi replica to remove. The benches now start with a first .op
+that gives the refresh levels and vcmi at the corner, and the clocks start in hold, so each
+refresh capacitor starts across its sense capacitor. The drift between the last warm-up holds is
+then below 0.05 mV at every corner.
+
+## Refresh levels did not track the stages
+
+The output common mode ended 39 mV high at ss_cold because loop 1's level vbn1ref came from an
+L = 4 diode while the share it sets is L = 1, and because the share current needed is the small
+difference of the load, pair and sink currents, which moved from 36 to 56 uA over the corners.
+vbn1ref is now the gate of a quarter-size replica of a first-stage half (whole fingers of tail,
+pair, load, sink and share, with cascodes placing every drain as in the stage), and vbp2ref is the
+V_SG of a source finger that carries the current of a driver finger at vo1ref. Loop 1 then sits
+within 1.3 mV of vo1ref and the output common mode within -6.0 to +1.9 mV of VDD/2 over the
+corners (steady-state deck, 2 us).
+
+Two traps of the kit's models set the replica geometry:
+- The corner threshold shift is scaled by the total width of an instance, so a one-finger
+  replica of a 12-finger device gets a different shift (about 5 mV at ss for a 0.71 um share
+  finger). Replicas are a quarter of a side, or repeated unit instances.
+- ngspice picks a model bin by the total width and evaluates it at the finger width. A W = 6.9,
+  nf = 3 replica fell into the 5 to 7 um bin at 2.3 um and failed with Pclm < 0 at ss. The stage
+  devices that have replicas use fingers just above 7 um, the common-mode shares are four separate
+  2.13 um devices, and each replica is one such finger or unit.
+
+## The common-mode shares doubled the offset budget
+
+The shares (L = 1, W = 8.5 um, a quarter of the sink current) add about 0.54 mV at the input,
+which the sizing estimate leaves out, and 30 seeds gave 1.60 mV at the output. They now carry an
+eighth of the sink current at L = 2 with the same area, which halves their part. The output-referred
+sigma is then 1.43 to 1.52 mV over the 30 seeds depending on the draw, because the pair alone gives
+1.31 mV (0.87 mV at the input over beta = 0.665). Reaching 1.35 mV would need the sinks, loads and
+shares to add almost nothing, or more pair area, which lowers beta by more than it gains.
+
+## Phase margin of the differential loop
+
+With Rc = 1/gm2 the margin was 63.8 deg at tt, before the drawn core's wiring on o1. Rc is now
+(1 + C2/Cc)/gm2, whose zero lands on the second pole; the margin is 70.5 to 81.7 deg over the
+corners. A resistor 2.4 times larger gave 91 deg but a slow doublet and 31.6 ns of settling.
+
+## Latched holds after start-up at ss_cold
+
+After the supply ramp at ss_cold the circuit settled into a cycle in which every hold latched:
+the outputs started the hold near 1.3 V, the sampling capacitors carried that common mode to the
+pair, the tail was cut off, and the shares (an eighth of the sink) could not make up the missing
+pair current, so o1 fell to 0.14 V. In track o1 recovered only to 0.5 V because loop 1's sense
+capacitors held the wrong charge. o1p and o1n are now reset to vo1ref in track instead of to each
+other, so every hold starts with the drivers at their bias, and the startup bench settles in 1.7
+to 1.9 us at every corner. The vbp and vbn branches are three and two copies of the reference
+geometry, so their 20 pF and 6 pF of gates charge faster without moving the bias levels (one
+3x wider diode moved them and ran the first stage 20% above its currents).
+
+## A full-scale hold leaked into the next one
+
+At ss_cold the -1.0 V hold, which follows the +1.0 V hold, started with 0.25 V of the previous
+output difference, settled in 37.5 ns and dipped the common mode by 72 mV. In track the output
+stage, driven by o1, fought a reset switch of 4.5 kOhm near mid-supply, and the Miller capacitors
+multiplied o1's capacitance, so 49 ns was too short. The output reset now has the flip switch's
+size (1.2 kOhm at ss_cold) and the o1 reset switches are 8 um wide; 6.5 mV is left at the end of
+track and the hold settles in 29.3 ns.
