@@ -50,3 +50,4 @@ layout:
 
 extract: layout
 	set -e; for config in $(DRAWN); do signoff run $$config --only drc,pex,lvs; done
+	set -e; conditions="$$($(CONDITIONS))"; signoff sim $(CONFIG) step $$conditions

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was read for faults before the first cut was drawn. Each finding below is kept with the
-fix that the first cut carries and the bench or run that shows it. Findings R1 to R13 come from the
-review of the plan; S1 comes from a second reading of the plan and the specification. Rows marked
-"later" name a part that is not built yet and stands in ``signoff/pending``.
+fix that the design carries and the bench or run that shows it. Findings R1 to R13 come from the
+review of the plan; S1 comes from a second reading of the plan and the specification; R14 to R21
+come from a rerun of the first cut at every corner. Rows marked "later" name a part that is not
+built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +113,71 @@ review of the plan; S1 comes from a second reading of the plan and the specifica
        50 Ohm over 0.31 to 1.31 V at tt. The model must take the switch bench's R(V) curve into its
        tracking phase before computing SFDR.
      - switch bench at tt; the SFDR model is later.
+   * - R14
+     - The small-signal benches pinned through 1 GOhm, so .op landed on the latched hold at
+       ff_hot and ss_cold and the pins added a 2 to 3 kHz pole to the common-mode return ratios.
+     - serious
+     - One fixture, ``benches/hold_fixture.spice``, for loop_dm, loop_cm, dcgain, noise and
+       margins: pins of 1 TOhm and 1 pH in the clocked run and 1 mOhm and 1 GH for the analyses,
+       nodesets and a 1 kOhm guide on o1 from the end of the clocked hold. The later .op must lie
+       within 5 mV of it, with less than 1 mV of hold-to-hold drift and under 1 uA in the guides,
+       or the bench prints no figure.
+     - Every fixture bench prints its .op error, drift and guide current; 0.1 to 0.9 mV at every
+       corner and crossing (runs/crossings.md).
+   * - R15
+     - loop_cm took loop 1's phase modulo 360 deg; the positive common-mode path of hold has a
+       gain above one with the loops broken.
+     - serious
+     - No modulo: the 1 kHz phase is printed and taken as a lag, and loop_cm prints the positive
+       path with both loops held (a return ratio of -92 at 1 kHz, unity near 440 kHz at tt). No
+       cascode of the tail can bring it below one at 1.62 V, so closed-loop stability is shown by a
+       common-mode charge kick in static hold, measured against the unkicked hold: its decay time
+       against the printed crossover and its ringing are own rows.
+     - loop_cm at every corner; rows cm_kick_decay (at most 2) and cm_kick_ringing (at most 8.8%).
+   * - R16
+     - The step was measured before the common-mode loops settled.
+     - serious
+     - The transient benches start from the refresh levels and vcmi that a first .op gives at the
+       corner, the clocks start in hold, the step warms up for eleven holds, and the refresh
+       capacitors are twice the sense capacitors. The extractor refuses the run when the output
+       common mode moves by more than 0.2 mV between the last warm-up holds.
+     - tests/test_settling.py (a drifting common mode fails); step at every corner; the ss_cold
+       step under 30 seeds (runs/step_mismatch_ss_cold.log) passes the same check.
+   * - R17
+     - The output common mode sat 39 mV high at ss_cold and 55 mV low in a full-scale hold at
+       ss_hot.
+     - serious
+     - Refresh levels from stage replicas that copy whole fingers of each device in the same model
+       bin (doc/design_notes.md), and o1 reset to vo1ref in track. The step prints the output
+       common mode where the sample is read; own row output_common_mode at most 30 mV, from the
+       43 mV that the sources' V_dsat leaves at 1.62 V and 85 C.
+     - step at every corner and crossing.
+   * - R18
+     - ``make bench CORNER=ss TEMP=-40`` failed and ran the step alone.
+     - moderate
+     - ``portage_hold.conditions`` takes a corner or a process and picks the corner nearest in
+       temperature; ``make bench`` runs step, loop_dm, loop_cm, noise and offset there, and
+       ``make step-mismatch`` takes CORNER the same way.
+     - tests/test_conditions.py (CORNER=ss TEMP=-40, CORNER=ss_cold and an unknown name, through
+       make).
+   * - R19
+     - Pending reasons quoted older runs.
+     - moderate
+     - ``signoff/pending`` was rewritten from the runs of this design.
+     - reading signoff/pending against the run that CI prints.
+   * - R20
+     - The step under 30 seeds was not run at ss_cold.
+     - moderate
+     - Run and recorded; the slowest seed settles in 32.97 ns.
+     - runs/step_mismatch_ss_cold.log and runs/step_mismatch_tt.log.
+   * - R21
+     - The bootstrap devices' voltages were not measured against a limit of the kit.
+     - moderate
+     - The switch bench measures V_GS, V_GD, V_DS, gate-to-bulk and junction voltages of every
+       bootstrap device in clocked operation at both ends of the input range; own row
+       bootstrap_device_voltage against the 1.95 V of the SkyWater SKY130 PDK documentation
+       (Device Details, Operating Voltages where SPICE models are valid). Met at tt, ss_cold and
+       ss_hot; at ff_hot the 1.98 V supply itself is above 1.95 V, which is listed.
+     - switch bench at every corner; signoff/pending rows bootstrap_device_voltage and
+       supply_model_range.
+

@@ -148,3 +148,20 @@ stage, driven by o1, fought a reset switch of 4.5 kOhm near mid-supply, and the 
 multiplied o1's capacitance, so 49 ns was too short. The output reset now has the flip switch's
 size (1.2 kOhm at ss_cold) and the o1 reset switches are 8 um wide; 6.5 mV is left at the end of
 track and the hold settles in 29.3 ns.
+
+## The hold .op fell back to gmin stepping
+
+At the ff_cold_1v98 crossing (runs/crossings.md) Newton from the nodesets did not converge, and
+the gmin stepping that ngspice falls back to ignores nodesets and found the latched hold, 703 mV
+from the clocked state. ngspice also starts every .op afresh, so an .op solved with a guide cannot
+be continued without it. The fixture now keeps a guide on o1p and o1n for the analyses (1 kOhm and
+1 GH to their clocked levels, open above a few hertz), prints its current (135 nA at that
+crossing) and refuses the operating point above 1 uA. The extracted core's noise bench had landed
+on the latched hold at tt for the same reason, before the guides and the nodesets on the load
+nodes, the Miller midpoints and the sampling plates.
+
+## The kick read a relaxation as a slow decay
+
+From the guided .op the static hold relaxes by about 0.5 mV over the first microsecond, which the
+kick measurement first read as a 433 ns decay. The kick is now the difference between two static
+holds, with and without it.
