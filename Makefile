@@ -16,7 +16,7 @@ TEMP ?=
 VDD ?=
 JOBS ?= 4
 BENCHES := step loop_dm loop_cm noise offset
-CONDITIONS = $(PYTHON) -m portage_hold.conditions $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
+CONDITIONS = $(PYTHON) -m portage_hold.conditions --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
 .PHONY: deps size bench conditions test switch step-mismatch diagram layout extract
 

@@ -85,17 +85,27 @@ def resolve(name, temp=None, vdd=None, corners=None):
     return Conditions(nearest, temp, vdd)
 
 
+def add_arguments(parser):
+    parser.add_argument("--corner", default="tt", help="a corner (ss_cold) or a process (ss) with --temp")
+    parser.add_argument("--temp", default=None)
+    parser.add_argument("--vdd", default=None)
+
+
+def from_arguments(args, program):
+    """The conditions that parsed arguments name, or None after saying why on stderr."""
+    try:
+        return resolve(args.corner, args.temp, args.vdd)
+    except ConditionError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m portage_hold.conditions",
                                      description="signoff sim arguments for a corner or process name")
-    parser.add_argument("corner")
-    parser.add_argument("--temp", default=None)
-    parser.add_argument("--vdd", default=None)
-    args = parser.parse_args(argv)
-    try:
-        conditions = resolve(args.corner, args.temp, args.vdd)
-    except ConditionError as error:
-        print(f"conditions: {error}", file=sys.stderr)
+    add_arguments(parser)
+    conditions = from_arguments(parser.parse_args(argv), "conditions")
+    if conditions is None:
         return 2
     print(" ".join(conditions.signoff_arguments()))
     return 0

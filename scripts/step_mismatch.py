@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from portage_hold.conditions import ConditionError, resolve  # noqa: E402
+from portage_hold.conditions import add_arguments, from_arguments  # noqa: E402
 from portage_hold.settling import measure_holds, read_raw  # noqa: E402
 
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -76,18 +76,14 @@ def run(corner, seed, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/step_mismatch.py")
-    parser.add_argument("--corner", default="tt", help="a corner (ss_cold) or a process (ss) with --temp")
-    parser.add_argument("--temp", default=None)
-    parser.add_argument("--vdd", default=None)
+    add_arguments(parser)
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=None)
     args = parser.parse_args(argv)
 
-    try:
-        conditions = resolve(args.corner, args.temp, args.vdd)
-    except ConditionError as error:
-        print(f"step_mismatch: {error}", file=sys.stderr)
+    conditions = from_arguments(args, "step_mismatch")
+    if conditions is None:
         return 2
     out = args.out or Path(tempfile.mkdtemp(prefix="step_mismatch_"))
     seeds = range(1, args.samples + 1)
