@@ -114,8 +114,9 @@ alterparam ic_yn = $&v(vcmo)
 reset
 save yp yn sump sumn o1p o1n n1 n2 vcmfb1 vcmfb2 v(xsam.topp) v(xsam.topn)
 + v(xsam.xinp.boot) v(xsam.xinp.base) v(xsam.xinn.boot) v(xsam.xinn.base)
-+ v(xfc.tail) v(xfc.foldp) v(xfc.foldn) v(xfc.loadp) v(xfc.loadn) v(xout.zp) v(xout.zn) lpinsp#branch lpinsn#branch lpin1p#branch lpin1n#branch
-+ lpin2p#branch lpin2n#branch lpinbp#branch lpinbn#branch
++ v(xfc.tail) v(xfc.foldp) v(xfc.foldn) v(xfc.loadp) v(xfc.loadn) v(xout.zp) v(xout.zn)
++ lpinsp#branch lpinsn#branch lpin1p#branch lpin1n#branch lpin2p#branch lpin2n#branch
++ lpinbp#branch lpinbn#branch
 tran 0.1n 1.048u 0 0.1n
 let hold_end = length(time) - 1
 let hold_before = length(time) * mean(time le (time[hold_end] - 100n)) - 1

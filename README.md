@@ -11,34 +11,62 @@ common-mode loop closes around each stage.
 
 ## Results
 
-All figures are from the schematic (the OTA core is drawn, but these rows still simulate its
-schematic), at tt (1.8 V, 27 C), from one run of `bash .ci/run` (`signoff run
-signoff/portage_hold.toml`) on a clean clone of commit 764f4ec. The run column names the bench
-whose log gave the figure. Rows missed at tt or at other corners stand in
-`signoff/pending` with their reasons.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 8c85eea (the
+later commits change documents and the argument handling of the corner resolver only). The rows of
+`signoff/portage_hold.toml` simulate the extracted OTA core (th_fc_stage and th_out_stage, Magic,
+capacitance only) with the bias, CMFB and sampler as schematic; the margins come from
+`signoff/portage_hold_devices.toml`, which is schematic throughout. The bench named in the last
+column printed the figure. Rows still missed stand in `signoff/pending`.
 
-| Figure | Limit | tt | Netlist | Run |
-|---|---|---|---|---|
-| Hold error, 1.0 V step, both polarities | at most 0.5 % | 0.003 % | schematic | step bench |
-| 0.1 % settling from the start of hold | at most 40 ns | 26.8 ns | schematic | step bench |
-| Phase margin, differential loop | at least 60 deg | 65.3 deg (UGF 46 MHz) | schematic | loop_dm bench |
-| Phase margin, common-mode loops 1 and 2 | at least 60 deg | 89.7 and 103.6 deg | schematic | loop_cm bench |
-| OTA DC gain in the hold configuration | at least 68 dB | 107 dB | schematic | dcgain bench |
-| Offset sigma, 30 fixed seeds, output-referred | at most 1.5 mV | 1.42 mV | schematic | offset bench |
-| Output noise, sampled and hold, rms | at most 200 uV | 233 uV (missed) | schematic | noise bench |
-| Power at 10 MS/s | at most 1.8 mW | 1.45 mW | schematic | power bench |
-| Start-up, output common mode within 20 mV | at most 3 us | 2.40 us | schematic | startup bench |
-| Input switch R spread, 0.31 to 1.31 V | at most 50 Ohm | 7.1 Ohm | schematic | switch bench |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.004 | 0.004 | 0.016 | 0.004 | extracted core | step |
+| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 27.6 | 31.4 | 32.4 | 26.8 | extracted core | step |
+| 0.1 % settling, stretch (ns) | at most 30 | 27.6 | 31.4 (missed) | 32.4 (missed) | 26.8 | extracted core | step |
+| Phase margin, differential loop (deg) | at least 60 | 76.3 | 82.1 | 78.0 | 69.5 | extracted core | loop_dm |
+| Phase margin, common-mode loops 1 and 2 (deg) | at least 60 | 85.6, 110.7 | 80.5, 106.2 | 86.1, 111.2 | 82.2, 106.9 | extracted core | loop_cm |
+| OTA DC gain in the hold configuration (dB) | at least 68 | 107.8 | 109.8 | 101.5 | 102.4 | extracted core | dcgain |
+| Offset sigma, 30 fixed seeds, output-referred (mV) | at most 1.5 | 1.37 | | | | extracted core | offset |
+| Output noise, sampled and hold, rms (uV) | at most 200 | 221.4 (missed) | | | | extracted core | noise |
+| Power at 10 MS/s (mW) | at most 1.8 | 1.69 | | | | extracted core | power |
+| Start-up, output common mode within 20 mV (us) | at most 3 | 1.80 | 1.90 | 1.90 | 1.80 | extracted core | startup |
+| Output common mode where the sample is read (mV) | at most 30 | 2.8 | 11.3 | 1.4 | 3.3 | extracted core | step |
+| Common-mode kick, ringing (%) | at most 8.8 | 0.01 | 0.06 | 0.004 | 0.01 | extracted core | loop_cm |
+| Common-mode kick, decay against the crossover | at most 2 | 1.24 | 1.25 | 1.24 | 1.31 | extracted core | loop_cm |
+| Input switch R spread, 0.31 to 1.31 V (Ohm) | at most 50 | 5.96 | | | | schematic | switch |
+| Largest bootstrap device voltage (V) | at most 1.95 | 1.89 | 1.84 | 1.75 | 2.08 (missed) | schematic | switch |
+| Tail V_SD above V_dsat (mV) | at least 50 | 134 | 109 | 131 | 116 | schematic | margins |
+| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 116 | 68 | 103 | 114 | schematic | margins |
+
+The drawn blocks have their own configurations, with tt, ss_cold and ff_hot, from the same run:
+
+| Block | Row | tt | ss_cold | ff_hot | Area | Wiring |
+|---|---|---|---|---|---|---|
+| th_fc_stage | gm1 at least 1.1 mS | 1.38 | 1.59 | 1.25 | 17695 um2 | 1127 fF |
+| th_out_stage | Miller capacitance 2.5 to 3.7 pF a side | 3.17 | 3.55 | 2.81 | 5547 um2 | 446 fF |
+
+signoff's own table marks the rows of `signoff/portage_hold.toml` "met on the schematic" although
+their benches simulate the extracted core (the `cells.spice` of each run holds the two cells
+"extracted by Magic"), which stands in `signoff/pending` as a tool item. On the schematic alone
+the same benches give 224.5 uV of noise, 1.43 mV of offset sigma (another draw of the 30 seeds,
+because the device list differs) and settling within 25.3 to 32.0 ns (`signoff sim`, commit
+f536b08).
+
+Outside CI the crossings of the specification's ranges meet every row but the bootstrap device
+voltage at 1.98 V (`runs/crossings.md`), and the step under 30 mismatch seeds settles within
+28.1 ns at tt and 33.0 ns at ss_cold (`runs/step_mismatch_tt.log`, `runs/step_mismatch_ss_cold.log`).
 
 ## Use
 
 Two commands set up and run everything on a fresh machine with the kit under `$PDK_ROOT`:
 
-    make bench    # the step bench at tt (CORNER, TEMP and VDD choose other conditions)
+    make bench    # step, loop_dm, loop_cm, noise and offset at tt
     make test     # the Python tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs the Python packages of `requirements.txt` (and make or ngspice if missing) and
-runs `make test`. Other targets:
+`CORNER` takes a corner (`ss_cold`) or a process (`ss`), which picks its corner nearest to `TEMP`;
+`TEMP` and `VDD` change the corner's conditions, so `make bench CORNER=ss TEMP=-40` runs the
+benches at ss_cold. `.ci/run` installs the Python packages of `requirements.txt` (and make or
+ngspice if missing) and runs `make test`. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -47,13 +75,19 @@ runs `make test`. Other targets:
 | `make step-mismatch CORNER=tt` | the step under 30 fixed mismatch seeds, printing settling and o1p - o1n at the end of track |
 | `make diagram` | redraws `doc/block_diagram.png` |
 | `make layout` | draws the OTA core into `build/gds/` |
-| `make extract` | DRC, extraction and LVS of the two drawn cells through signoff |
+| `make extract` | DRC, extraction and LVS of the two drawn cells through signoff, then the step on the extracted core at `CORNER` |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine, and ngspice with the
-sky130A kit. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The first cut ends
-in `SIGNOFF OPEN`: what is not met or not built yet is listed in `signoff/pending`.
+sky130A kit. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The design ends in
+`SIGNOFF OPEN`: what is not met or not built yet is listed in `signoff/pending`.
+
+| Configuration | Kind | Contents |
+|---|---|---|
+| `signoff/portage_hold.toml` | models | the locked rows and the own rows, on the extracted OTA core |
+| `signoff/portage_hold_devices.toml` | models | device-level rows (saturation margins) on the schematic, where devices keep their names |
+| `signoff/th_fc_stage.toml`, `signoff/th_out_stage.toml` | analog | DRC, LVS and extraction of each drawn block, and one row on it |
 
 ## Layout
 
@@ -64,28 +98,25 @@ row on an extracted bench.
 
 ![OTA core layout](doc/layout.png)
 
-The picture shows th_fc_stage (left) and th_out_stage (right) as drawn at commit 49af8cb, written
+The picture shows th_fc_stage (left) and th_out_stage (right) as drawn at commit 8c85eea, written
 by `scripts/layout_picture.py` from the GDS of `make layout`.
 
 - In th_fc_stage the input pair is one row of two-finger units in the order ABBABAAB, sources
   outward, in its own n-well on tail. A dummy finger on tail closes each end, and the tail
   device is split into halves on both sides. The fold sinks with their common-mode shares, the
-  cascodes with the o1 equaliser, and the loads in two rows are interdigitated about the same
+  cascodes with the o1 reset switches, and the loads in two rows are interdigitated about the same
   centre line, so the p and n nets see mirrored wiring.
 - In th_out_stage the eight Miller units lie in one row in the order PNNPNPPN. Each side's
   plates reach its own channel, p above and n below, so the array is the same for both sides
   turned through 180 degrees. The two nulling resistors lie side by side on the array's centre
   line, between the array and the drivers.
 
-| Cell | Area | Wiring | Row, extracted, tt | Run |
-|---|---|---|---|---|
-| th_fc_stage | 9367 um2 | 991 fF | gm1 1.36 mS (at least 1.1) | `signoff run signoff/th_fc_stage.toml` at 49af8cb |
-| th_out_stage | 5346 um2 | 443 fF | Miller capacitance 3.17 pF a side (2.5 to 3.7) | `signoff run signoff/th_out_stage.toml` at 49af8cb |
+The areas and rows of both cells are in the second table of the results.
 
-In the extracted netlist of that run, Magic adds 137 fF of wiring from zp to voutp (34 fF a
-unit, between the met4 over each top plate and the met3 bottom plate) on top of the kit's MIM
-model. The same bench gives 3.03 pF on the schematic (`signoff sim signoff/th_out_stage.toml
-out_cc --schematic`), so the extracted Miller capacitance reads 4.6% higher.
+In the extracted netlist Magic adds about 34 fF of wiring a Miller unit from zp to voutp, between
+the met4 over each top plate and the met3 bottom plate, on top of the kit's MIM model. The same
+bench gives 3.03 pF on the schematic (`signoff sim signoff/th_out_stage.toml out_cc --schematic`),
+so the extracted Miller capacitance reads about 4.6% higher.
 
 ## Pins
 
@@ -103,8 +134,9 @@ out_cc --schematic`), so the extracted Miller capacitance reads 4.6% higher.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the OTA and the top level |
 | `layout/` | the layout script of the OTA core |
-| `benches/` | ngspice decks, and the step bench's settling extractor |
-| `portage_hold/` | sizing flow, settling model, gm/ID tables reader, settling extractor |
+| `benches/` | ngspice decks, their shared hold fixture and start, and the step bench's settling extractor |
+| `portage_hold/` | sizing flow, settling model, gm/ID tables reader, settling extractor, corner resolver |
 | `data/gmid/` | gm/ID tables generated by `scripts/gmid_sweep.py` |
 | `doc/` | design notes, design review, block diagram |
-| `runs/` | recorded hand runs |
+| `runs/` | recorded hand runs, the crossings and the step under mismatch |
+| `tests/faults/` | planted faults that the sign-off runs apply to a copy |
