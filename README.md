@@ -65,7 +65,8 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 
 `CORNER` takes a corner (`ss_cold`) or a process (`ss`), which picks its corner nearest to `TEMP`;
 `TEMP` and `VDD` change the corner's conditions, so `make bench CORNER=ss TEMP=-40` runs the
-benches at ss_cold. `.ci/run` installs the Python packages of `requirements.txt` (and make or
+benches at ss_cold. Like `signoff sim`, `make bench` exits non-zero while a row that it prints is
+missed, as noise is today. `.ci/run` installs the Python packages of `requirements.txt` (and make or
 ngspice if missing) and runs `make test`. Other targets:
 
 | Target | What it does |
