@@ -127,20 +127,23 @@ def fingers_for(width):
     return max(2, count + count % 2)
 
 
+def check_width(width):
+    if width > MAX_WIDTH:
+        raise SizingError(f"W {width:g} um is above {MAX_WIDTH:g} um, which no device of this design needs")
+
+
 def finger_geometry(length, width, count, taken):
     """taken of the count equal fingers of a device of width W, so a replica copies one finger."""
     finger = round(width / count, 2)
     if finger < MIN_FINGER_WIDTH:
         raise SizingError(f"W {width:g} um over {count} fingers is below {MIN_FINGER_WIDTH} um per finger")
-    if finger * count > MAX_WIDTH:
-        raise SizingError(f"W {finger * count:g} um is above {MAX_WIDTH:g} um, which no device of this design needs")
+    check_width(finger * count)
     return Geometry(round(length, 2), round(finger * taken, 2), taken)
 
 
 def mos_geometry(length, width):
     width = round(width, 2)
-    if width > MAX_WIDTH:
-        raise SizingError(f"W {width:g} um is above {MAX_WIDTH:g} um, which no device of this design needs")
+    check_width(width)
     fingers = fingers_for(width)
     if width / fingers < MIN_FINGER_WIDTH:
         raise SizingError(f"W {width:g} um over {fingers} fingers is below "
