@@ -48,8 +48,9 @@ foreach node sump sumn o1p o1n vcmfb1 vcmfb2 yp yn
   let worst = max(worst, abs(v($node) - tran1.v($node)[tran1.track_end]))
 end
 let track_op_error_mv = 1000 * worst
-echo "# track .op against the end of the clocked track $&track_op_error_mv mV"
-if track_op_error_mv > 5
+let track_guide_current_na = 1e9 * max(abs(lgd1p#branch), abs(lgd1n#branch))
+echo "# track .op against the end of the clocked track $&track_op_error_mv mV, guide current $&track_guide_current_na nA"
+if track_op_error_mv > 5 or track_guide_current_na > 1000
   echo "# the track operating point is not the clocked one, so no figure is printed"
   quit
 end
