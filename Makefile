@@ -18,7 +18,7 @@ JOBS ?= 4
 BENCHES := step loop_dm loop_cm noise offset
 CONDITIONS = $(PYTHON) -m portage_hold.conditions --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
-.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract
+.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract model
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,13 @@ bench:
 
 conditions:
 	@$(CONDITIONS)
+
+# The run is recorded in runs/model/ whatever signoff sim says of the rows, and its status kept.
+model: layout
+	set -e; conditions="$$($(CONDITIONS))"; status=0; \
+	signoff sim $(CONFIG) model $$conditions --out build/model || status=$$?; \
+	$(PYTHON) scripts/record_model.py build/model runs/model --command "make model CORNER=$(CORNER)$(if $(TEMP), TEMP=$(TEMP))$(if $(VDD), VDD=$(VDD))"; \
+	exit $$status
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests

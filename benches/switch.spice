@@ -28,12 +28,15 @@ Isum sumout 0 20u
 * 48 ns on phase and read at the end of each step, when no current flows into the plate nodes.
 Von on 0 PWL(0 0 1n 0 1.2n {vdd} 49n {vdd} 49.2n 0)
 Vonb onb 0 PWL(0 {vdd} 1n {vdd} 1.2n 0 49n 0 49.2n {vdd})
-Vstair stair 0 PWL(0 0.31
+Vstair stairbase 0 PWL(0 0.31
 + 6.0n 0.31 6.1n 0.36 8.0n 0.36 8.1n 0.41 10.0n 0.41 10.1n 0.46 12.0n 0.46 12.1n 0.51
 + 14.0n 0.51 14.1n 0.56 16.0n 0.56 16.1n 0.61 18.0n 0.61 18.1n 0.66 20.0n 0.66 20.1n 0.71
 + 22.0n 0.71 22.1n 0.76 24.0n 0.76 24.1n 0.81 26.0n 0.81 26.1n 0.86 28.0n 0.86 28.1n 0.91
 + 30.0n 0.91 30.1n 0.96 32.0n 0.96 32.1n 1.01 34.0n 1.01 34.1n 1.06 36.0n 1.06 36.1n 1.11
 + 38.0n 1.11 38.1n 1.16 40.0n 1.16 40.1n 1.21 42.0n 1.21 42.1n 1.26 44.0n 1.26 44.1n 1.31)
+* stair_shift moves the whole stair, for the model's R(v) about another VDD/2.
+.param stair_shift=0
+Vshift stair stairbase DC {stair_shift}
 Xinput stair inputout on onb vdd 0 th_sampler_boot
 Iinput inputout 0 20u
 
