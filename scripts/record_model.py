@@ -30,8 +30,8 @@ def record(out, runs, command, name=None, note=None):
             continue
         figure = FIGURE.match(line)
         if figure:
-            name = figure.group(1)
-            rows.append(f"{name} = {figure.group(2)}" + (f"  # {notes[name]}" if name in notes else ""))
+            key = figure.group(1)
+            rows.append(f"{key} = {figure.group(2)}" + (f"  # {notes[key]}" if key in notes else ""))
     if not any(row.startswith("ts_error_pct = ") for row in rows):
         raise ValueError(f"{log} has no ts_error_pct, so the model did not finish")
 
