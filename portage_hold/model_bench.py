@@ -150,7 +150,7 @@ def noise_density(folder):
 
 
 def slew_rate(t, v, start, final):
-    """Slope of the output between 20% and 60% of its way to the final value."""
+    """Magnitude of the output's slope between 20% and 60% of its way to the final value."""
     low, high = (share * final for share in SLEW_SPAN)
     window = t >= start
     rising = final > 0
@@ -160,7 +160,7 @@ def slew_rate(t, v, start, final):
         if not found.size:
             raise BenchError(f"the transistor step never crosses {level:.3g} V")
         times.append(found[0])
-    return (high - low) / (times[1] - times[0])
+    return abs(high - low) / (times[1] - times[0])
 
 
 def transistor_step(folder):
@@ -168,7 +168,7 @@ def transistor_step(folder):
     holds = measure_holds(vectors)
     t = vectors["time"]
     v = vectors["v(voutp)"] - vectors["v(voutn)"]
-    slews = [abs(slew_rate(t, v, hold.start, hold.final)) for hold in holds]
+    slews = [slew_rate(t, v, hold.start, hold.final) for hold in holds]
     return holds, slews, t, v
 
 
