@@ -33,6 +33,9 @@ foreach device xmtail.$p xminp.$p xminn.$p xmsinkp.$n xmsinkn.$n xmsinkcp1.$n xm
 + xmldp.$p xmldn.$p xmrsn1.$nl xmrsn2.$nl xmrsp1.$pl xmrsp2.$pl
   let first_sq = first_sq + onoise_total.m.xfc.{$device}^2
 end
+foreach resistor xrdegp.rbody xrdegp.rhead xrdegn.rbody xrdegn.rhead
+  let first_sq = first_sq + onoise_total_r.xfc.{$resistor}^2
+end
 let output_sq = 0
 foreach device xmdrp.$n xmdrn.$n xmsrp.$p xmsrn.$p
   let output_sq = output_sq + onoise_total.m.xout.{$device}^2

@@ -50,6 +50,7 @@ RES_HEAD = 2080
 RES_SLOT = 190
 RES_SLOT_PITCH = 710
 RES_SLOT_EDGE = 255
+RES_GAP = 3000                # between the two degeneration resistors
 
 
 def snap(value):
@@ -504,7 +505,7 @@ def fc_stage():
     if d["P"].nf % 4:
         raise SystemExit("XMsinkcp needs its units in multiples of 4 for its own centroid")
     shares = units(centroid(d["P"].nf // 2).translate(str.maketrans("AB", "PN")), d)
-    sinks = [dummy(left[0], "vss")] + left + shares + right + [dummy(right[-1], "vss")]
+    sinks = [dummy(left[0], left[0].left)] + left + shares + right + [dummy(right[-1], right[-1].right)]
 
     # CASCODES AND O1 RESET
     pcasc_left, pcasc_right = split_singles("E", "F", d)
@@ -520,7 +521,7 @@ def fc_stage():
         fingers = units(pattern, d)
         loads.append([dummy(fingers[0], "vdd")] + fingers + [dummy(fingers[-1], "vdd")])
 
-    order = ["inp", "inn", "tail", "foldp", "foldn", "o1p", "o1n", "loadp", "loadn",
+    order = ["inp", "inn", "tail", "foldp", "foldn", "degp", "degn", "o1p", "o1n", "loadp", "loadn",
              "vbn", "vcmfb1", "vbnc", "vo1ref", "phi1e", "vbpc", "phi1eb", "vbp", "vss", "vdd"]
     tiers = [
         make_tier([(tail_half, "vdd", True), (pair, "tail", True), (tail_half, "vdd", True)], order),
@@ -532,14 +533,41 @@ def fc_stage():
     ]
     stack(tiers)
 
-    # TRUNKS AND PORTS
+    # DEGENERATION RESISTORS
+    # One a side below the loads, the sink source on the inner head and vss on the outer one.
     extra = Shapes()
+    resistors = (devices["XRdegp"], devices["XRdegn"])
+    res_w, res_l = resistors[0].w, resistors[0].l
+    res_total = 2 * RES_HEAD + res_l
+    res_y = tiers[-1].offset + tiers[-1].bottom - 3000 - res_w
+    heads = {}
+    for net, x0 in (("degp", -RES_GAP // 2 - res_total), ("degn", RES_GAP // 2)):
+        left_head, right_head = draw_resistor(extra, x0, res_y, res_w, res_l)
+        heads[net] = (right_head, left_head) if net == "degp" else (left_head, right_head)
+
+    # TRUNKS AND PORTS
     edge = max(max(-t.left, t.right) for t in tiers) + 1000
+    rails = {}
     for index, net in enumerate(["vbp", "vss", "vdd"]):
         for x in (-edge - index * TRUNK_PITCH, edge + index * TRUNK_PITCH):
-            add_trunk(extra, tiers, net, x)
-    for net, x in spread_trunks(tiers, [("foldp", "foldn"), ("loadp", "loadn")]).items():
+            reach = [heads["degp"][1][1]] if net == "vss" else []
+            add_trunk(extra, tiers, net, x, reach)
+            rails.setdefault(net, []).append(x)
+    placed = spread_trunks(tiers, [("foldp", "foldn"), ("loadp", "loadn")])
+    for net, x in placed.items():
         add_trunk(extra, tiers, net, x)
+    deg_x = max(placed.values()) + TRUNK_PITCH
+    for net, x in (("degp", -deg_x), ("degn", deg_x)):
+        (inner_x, inner_y), (outer_x, outer_y) = heads[net]
+        add_trunk(extra, tiers, net, x, [inner_y])
+        via1(extra, inner_x, inner_y)
+        extra.rect("met2", min(inner_x, x) - 250, inner_y - 250, max(inner_x, x) + 250, inner_y + 250)
+        via2(extra, x, inner_y)
+        rail = rails["vss"][0] if x < 0 else rails["vss"][1]
+        via1(extra, outer_x, outer_y)
+        extra.rect("met2", min(outer_x, rail) - 250, outer_y - 250, max(outer_x, rail) + 250,
+                   outer_y + 250)
+        via2(extra, rail, outer_y)
     label_ports(extra, tiers, "vdd vss inp inn o1p o1n vbp vbpc vbn vbnc vcmfb1 vo1ref phi1e phi1eb".split())
     write("th_fc_stage", tiers, extra)
 

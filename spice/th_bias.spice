@@ -6,8 +6,9 @@
 * vbn keep their levels while their 20 pF and 6 pF of gates charge three and two times faster
 * at start-up.
 XMrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  diode at the fold-sink density, so vbn copies its V_GS
-XMbn1da vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
-XMbn1db vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
+XMbn1da vbn vbn dbn vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
+XMbn1db vbn vbn dbn vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
+XRbn1 dbn vss vss sky130_fd_pr__res_high_po W=0.69 L=11.61 $ 6 kOhm, the 0.12 V of the sink degeneration at the diode current
 XMbn2a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  feeds the PMOS diode
 XMbn2b vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
 XMbn2c vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
@@ -21,13 +22,16 @@ XMbp3b vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.99
 
 * NMOS CASCODE BIAS
 * The bottom device runs in triode at the cascode gate voltage, which puts the fold nodes about
-* 0.1 V above the sink saturation voltage and tracks the nfet threshold.
+* 0.1 V above the sink saturation voltage and tracks the nfet threshold. XRbnc lifts the stack,
+* and the fold nodes with it, by 40 mV, a third of the sink degeneration, which is as much as the
+* NMOS cascodes can give up at ss_hot and ff_hot.
 XMbp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  10 uA into the cascode bias stack
 XMbnc vbnc vbnc nbcx vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.58 nf=2 ad=0.7482 as=0.7482 pd=6.32 ps=6.32 $ size:ncasc@10u  cascode replica at the cascode density
-XMbnt nbcx vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode device, W/L set for a 0.35 V fold level at tt
+XMbnt nbcx vbnc dbnc vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode device, W/L set for a 0.35 V fold level at tt
+XRbnc dbnc vss vss sky130_fd_pr__res_high_po W=0.69 L=7.37 $ 4 kOhm, 40 mV at 10 uA
 
 * PMOS CASCODE BIAS
-XMbn5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the cascode bias stack
+XMbn5 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the cascode bias stack, gate on the undegenerated reference because it runs in triode at ss_cold
 XMbpc vbpc vbpc pbcx vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.53 nf=2 ad=2.184 as=2.184 pd=16.22 ps=16.22 $ size:pcasc@10u  cascode replica at the cascode density
 XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode device, W/L set for 0.35 V across the loads at tt
 
@@ -37,7 +41,7 @@ XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=
 XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  tail replica
 XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=130 $ about 30 kOhm, leaves the tail 0.12 V above V_dsat at tt, where its low output conductance keeps the hold common-mode path weak
 XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.61 W=13.21 nf=2 ad=3.831 as=3.831 pd=27.58 ps=27.58 $ size:pair@10u  pair replica with its well on its source
-XMcmn vcmi vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V
+XMcmn vcmi ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V; gate on the reference like XMbn5
 
 * OUTPUT COMMON MODE
 XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in the divider
@@ -54,8 +58,9 @@ XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.61 W=37.04 nf=2 ad=10.7
 XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=57.99 nf=3 ad=16.82 as=16.82 pd=117.7 ps=117.7 $ size:pload/12x3
 XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.13 nf=1 ad=6.128 as=6.128 pd=42.84 ps=42.84 $ size:pcasc/4x1
 XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.24 nf=1 ad=2.1 as=2.1 pd=15.06 ps=15.06 $ size:ncasc/4x1  holds rfold at the fold level
-XMrsk rfold vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=20.73 nf=3 ad=6.012 as=6.012 pd=43.2 ps=43.2 $ size:sink*0.69/12x3
+XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=20.73 nf=3 ad=6.012 as=6.012 pd=43.2 ps=43.2 $ size:sink*0.69/12x3
 XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ one of the four units of the common-mode share, diode through XMrnc
+XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=16.33 $ a quarter-width XRdegp, four times its resistance
 
 * LOOP 2 REFRESH LEVELS
 * vo1ref is the V_GS of one driver finger at its share of the stage current. vbp2ref is the V_SG of
