@@ -623,6 +623,7 @@ def out_stage():
     resistors = (devices["XRcp"], devices["XRcn"])
     units_p = [devices[f"XCcp{i}"] for i in range(1, 5)]
     units_n = [devices[f"XCcn{i}"] for i in range(1, 5)]
+    loads = (devices["XCoutp"], devices["XCoutn"])
     for unit in units_p + units_n:
         if (unit.w, unit.l) != (units_p[0].w, units_p[0].l):
             raise SystemExit("the Miller array needs eight equal units")
@@ -647,8 +648,8 @@ def out_stage():
     width, length = units_p[0].w, units_p[0].l
     x = tier.right
     trunk_x = {}
-    for net in ("o1p", "o1n", "voutp", "voutn"):
-        x += TRUNK_PITCH + (500 if net == "o1p" else 0)
+    for net in ("vss", "o1p", "o1n", "voutp", "voutn"):
+        x += TRUNK_PITCH + (500 if net in ("vss", "o1p") else 0)
         trunk_x[net] = x
     res_x = x + 1500
     res_w, res_l = resistors[0].w, resistors[0].l
@@ -666,6 +667,27 @@ def out_stage():
                    sign * (top["voutp"] + 500))
         extra.rect("met4", top_x - MIM_TAB // 2, sign * plate_top, top_x + MIM_TAB // 2,
                    sign * (top["zp"] + 500))
+
+    # LOAD CAPACITORS
+    # Beyond the array, bottom plates on the output channels and top plates on a vss line in met4
+    # above the z channels.
+    load_w, load_l = loads[0].w, loads[0].l
+    load_x = right + MIM_GAP
+    vss_y = top["zp"] + 2000
+    for index, up in enumerate((True, False)):
+        bottom_x, top_x, plate_top = draw_mim(extra, load_x + index * (load_w + MIM_GAP), load_w,
+                                              load_l, up)
+        sign = 1 if up else -1
+        extra.rect("met3", bottom_x - MIM_TAB // 2, sign * (load_l // 2), bottom_x + MIM_TAB // 2,
+                   sign * (top["voutp"] + 500))
+        extra.rect("met4", top_x - MIM_TAB // 2, sign * plate_top, top_x + MIM_TAB // 2,
+                   sign * (vss_y + 500))
+        extra.rect("met3", right - MIM_PLATE, sign * top["voutp"] - 500, bottom_x + MIM_TAB // 2,
+                   sign * top["voutp"] + 500)
+        extra.rect("met4", trunk_x["vss"] - 500, sign * vss_y - 500, top_x + MIM_TAB // 2,
+                   sign * vss_y + 500)
+        via3(extra, trunk_x["vss"], sign * vss_y)
+    add_trunk(extra, tiers, "vss", trunk_x["vss"], [vss_y, -vss_y])
 
     # NULLING RESISTORS
     # Side by side on the array's centre line, o1 on the left head and z on the right.
