@@ -165,3 +165,98 @@ nodes, the Miller midpoints and the sampling plates.
 From the guided .op the static hold relaxes by about 0.5 mV over the first microsecond, which the
 kick measurement first read as a 433 ns decay. The kick is now the difference between two static
 holds, with and without it.
+
+# Meeting the noise row
+
+The noise row was missed with 224.5 uV at tt on the schematic and 221.4 uV on the extracted core.
+The design point below gives 195.9 uV on the schematic and 193.7 uV on the extracted core
+(`signoff sim signoff/portage_hold.toml noise --corner tt`, with and without `--schematic`).
+The kit's .noise reads an lvt switch's kT/C about 19% low in power. With the sampled part at
+109 uV instead of the 100.9 uV printed, the extracted core would give 198 uV.
+Figures by device come from a copy of benches/noise_parts.spice that prints each device's part,
+run by `signoff sim` at tt on the schematic. Every attempt is recorded in runs/noise_attempts.md.
+
+## Where the hold noise came from
+
+The kit's nfet_01v8 has a drain thermal noise of about 2.2 gm (4kT units) over L = 0.5 to 4 um
+and gm/ID of 7 to 16 (1.4 gm only in weak inversion), against about 0.9 gm for pfet_01v8, so the
+NMOS fold sinks and drivers gave more than their gm suggests. The nulling resistors, which no
+earlier breakdown listed, gave as much as the current sources.
+
+| Source, both sides (uV rms) | Before | Design point |
+|---|---|---|
+| Input pair | 61.6 | 60.7 |
+| Fold sinks | 91.7 | 50.6 |
+| Common-mode shares | 39.9 | 40.4 |
+| Degeneration resistors | | 33.5 |
+| Loads | 46.5 | 46.1 |
+| Drivers | 112.4 | 95.5 |
+| Current sources | 58.4 | 48.9 |
+| Nulling resistors | 78.7 | 66.9 |
+| Flip switches | 38.2 | 27.0 |
+| Sampled charge | 100.3 | 100.2 |
+
+## Fold sinks degenerated
+
+Each main sink has 714 Ohm of res_high_po in its source (0.12 V at 168 uA), so its current noise
+falls to about 4kT gm (2.2 + x) / (1 + x)^2 with x = gm R = 0.87, and the resistor adds 4kT / R
+times its share. The sink and its resistor together fell from 64.8 to 42.9 uV a side, 0.44 of
+the power against the 0.40 that the formula gives. The vbn
+diodes carry the same 0.12 V in XRbn1 and the replica sink in XRrdeg, so the sink current and
+vbn1ref track at every corner. The resistor's head mismatch (6.3% over the square root of W) sets
+W = 8 um, which keeps its part of the offset near 0.1 mV at the input, while the sink's own part
+halves.
+
+Three failures were met on the way:
+- A degenerated XMbn5 and XMcmn ran deeper into triode at ss_cold (V_DS of 67 and 83 mV), so
+  vbpc and vcmi rose and the load and tail margins fell to 45 and 81 mV. Both now take their gate
+  from the undegenerated reference diode, as XMbn2a to XMbn2c do, and sit where they were.
+- With 0.12 V taken from under them, the sinks kept 60 mV of V_DS - V_dsat at ss_cold. XRbnc
+  lifts the vbnc stack and the fold nodes by 40 mV, which leaves the NMOS cascodes 75 mV at ff_hot
+  and 81 mV at ss_hot, the least that the corners allow.
+- The shares on the same resistor lost half their gain, and the kick into o1 decayed in 1.89
+  times 1 / (2 pi f_c) at ff_hot against at most 2. The shares are back on vss. Their noise
+  (40 uV for both sides) stays, and the resistor grew from 615 to 714 Ohm to keep 0.12 V without
+  the share current.
+
+## Output node
+
+The output-stage noise goes as kT (gamma_n + gamma_p gm_p / gm2 + k Rc gm2) / C_L, and none of its
+terms can fall without C_L: the drivers' gamma is the kit's, the sources have no headroom at the top
+of full scale, and a shorter nulling resistor raised the driver part by as much as it saved
+(attempts 1c and 7). We added 0.5 pF of MIM on each output and doubled the flip switches, whose
+channel and resistance load the output in hold. The phi2g and phi2gb buffers doubled with them.
+The output stage fell from 149.2 to 126.5 uV, at a cost of 4 deg of margin at ff_hot and 8 ns of
+settling at ss_hot, which spends most of what the sink degeneration gave (27.6 ns at ss_hot on
+the schematic with the sinks degenerated alone).
+
+## Results of the design point
+
+Extracted core for the rows of signoff/portage_hold.toml and schematic for the margins, from
+`signoff sim CONFIG BENCH --corner CORNER`.
+
+The earlier figures are the README's (clean-clone run of commit 8c85eea), except noise and power,
+which are `signoff sim` runs at commit 9a5f3be (noise 224.5 uV on the schematic).
+
+| Figure | Limit | Earlier (tt, ss_cold, ss_hot, ff_hot) | Design point (tt, ss_cold, ss_hot, ff_hot) | Netlist |
+|---|---|---|---|---|
+| Noise (uV) | at most 200 | 221.4 | 193.7 (195.9 schematic) | extracted core |
+| Power (mW) | at most 1.8 | 1.69 | 1.70 | extracted core |
+| Settling, worst polarity (ns) | at most 40 | 27.6, 31.4, 32.4, 26.8 | 30.5, 34.2, 37.4, 33.5 | extracted core |
+| Output common mode (mV) | at most 30 | 2.8, 11.3, 1.4, 3.3 | 1.5, 12.9, 4.2, 1.6 | extracted core |
+| Hold error (%) | at most 0.5 | 0.004, 0.004, 0.016, 0.004 | 0.012, 0.015, 0.015, 0.008 | extracted core |
+| Phase margin, differential (deg) | at least 60 | 76.3, 82.1, 78.0, 69.5 | 71.3, 79.4, 73.9, 64.5 | extracted core |
+| Phase margin, loops 1 and 2 (deg) | at least 60 | 85.6, 80.5, 86.1, 82.2 (loop 1) | 86.5, 83.3, 87.3, 82.0 (loop 1) | extracted core |
+| Kick decay against the crossover | at most 2 | 1.24, 1.25, 1.24, 1.31 | 1.22, 1.25, 1.18, 1.32 | extracted core |
+| Kick ringing (%) | at most 8.8 | 0.01, 0.06, 0.004, 0.01 | 0.008, 0.004, 0.004, 0.009 | extracted core |
+| DC gain (dB) | at least 68 | 107.8, 109.8, 101.5, 102.4 | 107.1, 109.9, 99.3, 100.1 | extracted core |
+| Offset sigma, 30 seeds (mV) | at most 1.5 | 1.37 | 1.37 | extracted core |
+| Start-up (us) | at most 3 | 1.80, 1.90, 1.90, 1.80 | 1.80, 1.70, 1.80, 1.60 | extracted core |
+| Tail margin (mV) | at least 50 | 134, 109, 131, 116 | 140, 118, 141, 112 | schematic |
+| First-stage saturation margin (mV) | at least 50 | 116, 68, 103, 114 | 118, 71, 81, 75 | schematic |
+
+The smallest first-stage margins are now the load at ss_cold (71 mV) and the NMOS cascodes at
+ss_hot and ff_hot (81 and 75 mV). The drawn blocks end SIGNOFF PASS (`signoff run
+signoff/th_fc_stage.toml`, gm1 1.25 mS worst, and `signoff run signoff/th_out_stage.toml`, Miller
+capacitance 3.55 pF worst). The stretch row of 30 ns settling is now missed at every corner, and
+the settling row keeps 2.6 ns at ss_hot.
