@@ -260,3 +260,32 @@ ss_hot and ff_hot (81 and 75 mV). The drawn blocks end SIGNOFF PASS (`signoff ru
 signoff/th_fc_stage.toml`, gm1 1.25 mS worst, and `signoff run signoff/th_out_stage.toml`, Miller
 capacitance 3.55 pF worst). The stretch row of 30 ns settling is now missed at every corner, and
 the settling row keeps 2.6 ns at ss_hot.
+
+# Model
+
+The model (portage_hold/model.py) is fitted at each corner by the `model` bench
+(portage_hold/model_bench.py), which runs the step, loop_dm, model_hold, switch and offset decks
+on the same netlists as the other benches. Its settling is a first-stage integrator at w_t whose
+rate is held within the slew rate, followed by the second pole p2, with w_t and p2 fitted to the
+crossover and phase margin that loop_dm measures. Its first run at tt, on the extracted core,
+gave 26.44 ns against 27.64 ns from the transistors (4.3%), and at ff_hot 27.5 ns against
+26.83 ns (2.5%), both through `signoff sim` with the model bench.
+
+## The gain curve landed on the latched hold
+
+The first gain-curve deck moved only the sampling-capacitor pins. The pins across the CMFB sense
+capacitors then held o1 and the outputs where they were, so the output did not move at all. With
+the p-side sense pins opened and the n-side ones set to the charge each pair shares at the level,
+the output moved, but the .op with the o1 guides opened fell onto the latched hold at 0.9 V
+(o1 at 0.1 V, both outputs near VDD). A common-mode guide on o1 of 10 kOhm a side was not strong
+enough either. The static hold is a saddle of the common-mode path through the sampling
+capacitors, so any fallback from Newton finds the latch. Each level now takes two .op runs with
+the 1 kOhm o1 guides, the second with the guides at the o1 that the first gave. The guides then
+carry at most 301 nA at tt, and the bench refuses a point above 1 uA or with the common mode
+moved by more than 5 mV.
+
+## The largest slope is not the slew rate
+
+The transistor step jumps by 0.15 V within the first 0.5 ns of hold (charge sharing as the flip
+switches close) and slopes at 788 V/us there, while it slews at 58 V/us from 2 to 16 ns. The slew
+rate is therefore read between 20% and 60% of the final value.
