@@ -9,7 +9,9 @@ rows. It is not run by CI.
     signoff sim runs/crossings.toml step startup loop_dm loop_cm dcgain margins switch fc_gm out_cc \
         --corner ff_hot_1v62,ff_cold_1v98,ss_hot_low_rc,ff_hot_high_rc -j 8
 
-All figures are from the schematic of commit 71a9f0f.
+The figures below are from the schematic of commit 7a2c2e0, the noise design point with the
+degenerated fold sinks and 0.5 pF more on each output (`signoff sim ... --out` with `-j 3`). The
+first run, at commit 71a9f0f before that design point, met the same rows.
 
 | Crossing | Process, supply, temperature, R and C |
 |---|---|
@@ -20,17 +22,17 @@ All figures are from the schematic of commit 71a9f0f.
 
 | Figure | Limit | ff_hot_1v62 | ff_cold_1v98 | ss_hot_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| Settling, both polarities (ns) | at most 40 | 26.4 | 22.3 | 27.8 | 28.8 |
-| Hold error (%) | at most 0.5 | 0.019 | 0.015 | 0.005 | 0.010 |
-| Output common mode at the sample (mV) | at most 30 | 1.4 | 1.0 | 1.7 | 2.9 |
-| Start-up (us) | at most 3 | 1.70 | 1.60 | 1.70 | 1.80 |
-| Phase margin, differential (deg) | at least 60 | 68.9 | 76.2 | 67.7 | 81.1 |
-| Phase margin, loops 1 and 2 (deg) | at least 60 | 79.5, 103.7 | 82.1, 106.7 | 74.0, 97.9 | 90.3, 114.9 |
-| Kick decay against the crossover | at most 2 | 1.34 | 1.26 | 1.45 | 1.19 |
+| Settling, both polarities (ns) | at most 40 | 33.0 | 24.3 | 27.9 | 32.9 |
+| Hold error (%) | at most 0.5 | 0.018 | 0.014 | 0.006 | 0.003 |
+| Output common mode at the sample (mV) | at most 30 | 1.0 | 0.1 | 4.9 | 2.3 |
+| Start-up (us) | at most 3 | 1.50 | 1.50 | 1.50 | 1.80 |
+| Phase margin, differential (deg) | at least 60 | 63.7 | 69.5 | 64.9 | 74.6 |
+| Phase margin, loops 1 and 2 (deg) | at least 60 | 80.8, 103.9 | 82.6, 106.2 | 77.8, 100.4 | 90.4, 113.9 |
+| Kick decay against the crossover | at most 2 | 1.33 | 1.26 | 1.34 | 1.17 |
 | Kick ringing (%) | at most 8.8 | 0.01 | 0.01 | 0.01 | 0.01 |
-| DC gain (dB) | at least 68 | 100.8 | 112.0 | 101.6 | 102.4 |
-| Tail margin (mV) | at least 50 | 95.7 | 124.9 | 80.4 | 183.7 |
-| Smallest first-stage margin (mV) | at least 50 | 117.9 | 107.6 | 103.3 | 114.5 |
+| DC gain (dB) | at least 68 | 98.8 | 112.0 | 100.3 | 98.4 |
+| Tail margin (mV) | at least 50 | 102.0 | 125.0 | 92.3 | 178.9 |
+| Smallest first-stage margin (mV) | at least 50 | 83.2 | 98.3 | 90.3 | 62.5 |
 | Largest bootstrap device voltage (V) | at most 1.95 | 1.71 | 2.08 | 1.72 | 2.08 |
 | Input switch R spread (Ohm) | at most 50 at tt | 10.1 | 2.4 | 13.9 | 5.6 |
 | First-stage gm1 (mS) | at least 1.1 | 1.22 | 1.64 | 1.22 | 1.25 |
