@@ -267,9 +267,30 @@ The model (portage_hold/model.py) is fitted at each corner by the `model` bench
 (portage_hold/model_bench.py), which runs the step, loop_dm, model_hold, switch and offset decks
 on the same netlists as the other benches. Its settling is a first-stage integrator at w_t whose
 rate is held within the slew rate, followed by the second pole p2, with w_t and p2 fitted to the
-crossover and phase margin that loop_dm measures. Its first run at tt, on the extracted core,
-gave 26.44 ns against 27.64 ns from the transistors (4.3%), and at ff_hot 27.5 ns against
-26.83 ns (2.5%), both through `signoff sim` with the model bench.
+crossover and phase margin that loop_dm measures. The records of `make model` at commit 7a2c2e0
+(runs/model/, extracted core) give:
+
+| Corner | Model ts (ns) | Transistor ts (ns) | Error (%) | Model SFDR (dB) | Model noise (uV) |
+|---|---|---|---|---|---|
+| tt | 29.13 | 30.52 | 4.6 | 106.5 | 201.9 |
+| ss_cold | 30.26 | 34.24 | 11.6 | 104.8 | 178.1 |
+| ss_hot | 28.63 | 37.45 | 23.5 | 101.8 | 216.9 |
+| ff_hot | 29.29 | 33.48 | 12.5 | 104.4 | 241.4 |
+
+The specification compares the two at tt only, where the model is within 4.6%. At the other
+corners the transistors ring more after slewing than a two-pole loop with the small-signal margin
+does. At ff_hot the transistor step overshoots by 4% and dips to 0.9984 V, outside the band,
+where the model overshoots by 1.5% and dips to 0.9990 V. The slow corners have the widest gap
+because slewing takes the largest share of the step there.
+
+The model's noise differs from the noise bench (193.7 uV at tt on the extracted core) in the
+sampled part. The model takes 2kT/(beta Cs) with beta = 0.620 from the loop, which gives 115.6 uV,
+while the bench integrates the sampled charge through the kit's .noise and prints 100.9 uV. The
+kit's .noise reads an lvt switch's kT/C about 19% low in power, which puts the bench's sampled part
+near 112 uV. The hold parts agree (165.6 uV in the model, 165.3 uV from the bench). The noise row
+is judged on the bench's .noise estimate as the specification defines it, and it is met there,
+but with the model's sampled part the total is 201.9 uV, so the margin is within the spread of the
+two estimates.
 
 ## The gain curve landed on the latched hold
 
