@@ -18,7 +18,7 @@ JOBS ?= 4
 BENCHES := step loop_dm loop_cm noise offset
 CONDITIONS = $(PYTHON) -m portage_hold.conditions --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
-.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract
+.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract record
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -51,3 +51,6 @@ layout:
 extract: layout
 	set -e; for config in $(DRAWN); do signoff run $$config --only drc,pex,lvs; done
 	set -e; conditions="$$($(CONDITIONS))"; signoff sim $(CONFIG) step $$conditions
+
+record:
+	$(PYTHON) -m portage_hold.record $(CONFIGS)
