@@ -94,7 +94,8 @@ def verdict_line(report):
     parts += [f"{status}: {', '.join(names)}" for status, names in sorted(counts.items())]
     if not_applicable:
         parts.append(f"not applicable: {', '.join(not_applicable)}")
-    return f"SIGNOFF {report['verdict']} {report['name']}: {'; '.join(parts)}"
+    signed = "" if report["verdict"] == "PASS" else " (not signed off)"
+    return f"SIGNOFF {report['verdict']} {report['name']}{signed}: {'; '.join(parts)}"
 
 
 def check_run(config, build=None, root=ROOT):

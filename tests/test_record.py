@@ -29,7 +29,7 @@ def test_finished_run_is_recorded_and_read_back(tmp_path):
 
 def test_verdict_line_counts_the_checks():
     report = json.loads((RUN / "report.json").read_text())
-    assert verdict_line(report) == "SIGNOFF OPEN demo: 1 passed; open: spec; not applicable: lef"
+    assert verdict_line(report) == "SIGNOFF OPEN demo (not signed off): 1 passed; open: spec; not applicable: lef"
 
 
 def test_missing_run_fails(tmp_path):
