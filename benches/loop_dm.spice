@@ -48,6 +48,11 @@ let phase_1k = tph[0]
 echo "# loop gain $&loop_gain_1k_db dB at $&phase_1k deg at 1 kHz"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+
+* CURVE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.txt tdb tph
 rusage time
 .endc
 .end

@@ -25,6 +25,14 @@ let vn_uv = 1e6 * sqrt($sampled_sq + $hold_sq)
 echo "vn_sampled_uv = $&vn_sampled_uv"
 echo "vn_hold_uv = $&vn_hold_uv"
 echo "vn_uv = $&vn_uv"
+
+* HOLD DENSITY FOR THE DATASHEET
+* .noise leaves its spectrum in the plot made just before its integrated one, hold_plot.
+setplot $hold_plot
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_hold.txt onoise_spectrum
 rusage time
 .endc
 .end
