@@ -16,9 +16,10 @@ TEMP ?=
 VDD ?=
 JOBS ?= 4
 BENCHES := step loop_dm loop_cm noise offset
+DATASHEET_RUNS ?= build/datasheet
 CONDITIONS = $(PYTHON) -m portage_hold.conditions --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
-.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract record
+.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract record datasheet
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -54,3 +55,6 @@ extract: layout
 
 record:
 	$(PYTHON) -m portage_hold.record $(CONFIGS)
+
+datasheet: layout
+	$(PYTHON) scripts/datasheet.py --jobs $(JOBS) --out $(DATASHEET_RUNS)
