@@ -128,14 +128,21 @@ def check_run(config, build=None, root=ROOT):
         raise RecordError(f"{config}: {error}") from None
 
     # The run must have read the files that stand in the tree now, or its commit would be wrong.
+    # Files under build/ are left out, because make layout writes a new GDS time stamp each time.
     changed = []
     for path, digest in report.get("inputs", {}).items():
+        if generated(path):
+            continue
         source = root / path
         if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
             changed.append(path)
     if changed:
         raise RecordError(f"{config}: the run read other versions of {', '.join(changed)} than the tree holds; {hint}")
     return folder, report
+
+
+def generated(path):
+    return Path(path).parts[:1] == ("build",)
 
 
 # RECORD FILE
@@ -162,6 +169,7 @@ def write_record(config, folder, report, commit, dirty, records=RECORDS):
         f"date = {_toml_string(date.isoformat(timespec='seconds'))}",
         f"verdict = {_toml_string(report['verdict'])}",
         f"verdict_line = {_toml_string(verdict_line(report))}",
+        "unchecked = [" + ", ".join(_toml_string(path) for path in report.get("inputs", {}) if generated(path)) + "]",
         "",
         "[figures]",
     ]

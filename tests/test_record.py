@@ -58,6 +58,17 @@ def test_run_of_other_inputs_fails(tmp_path):
         check_run(CONFIG, tmp_path / "demo")
 
 
+def test_generated_inputs_are_listed_and_not_compared(tmp_path):
+    shutil.copytree(RUN, tmp_path / "demo")
+    report = json.loads((RUN / "report.json").read_text())
+    report["inputs"]["build/gds/demo.gds"] = "0" * 64
+    (tmp_path / "demo" / "report.json").write_text(json.dumps(report))
+    folder, report = check_run(CONFIG, tmp_path / "demo")
+    write_record("signoff/demo.toml", folder, report, "0123456789abcdef", False, tmp_path / "records")
+    text = (tmp_path / "records" / "demo" / "record.toml").read_text()
+    assert 'unchecked = ["build/gds/demo.gds"]' in text
+
+
 def test_missing_record_fails(tmp_path):
     with pytest.raises(RecordError, match="record.toml is missing"):
         read_record("demo", tmp_path)
