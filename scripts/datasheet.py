@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import subprocess
 import sys
@@ -271,16 +272,31 @@ def simulate(out, jobs, groups, config=CONFIG):
         (Path(out) / f"{name}.log").write_text(result.stdout + result.stderr)
         # signoff sim exits 1 for a missed row as well as for a failed run, so the runs are told
         # apart by its summary lines, and the files that the plots read are checked again below.
-        failed = [line for line in result.stdout.splitlines() if _failed_run(line)]
-        if result.returncode not in (0, 1) or failed:
-            reason = "; ".join(failed) or result.stderr.strip().splitlines()[-1:] or [f"exit status {result.returncode}"]
-            raise DatasheetError(f"{' '.join(command)} failed: {reason if isinstance(reason, str) else reason[0]}")
+        benches = arguments[:arguments.index("--corner")]
+        faults = run_faults(result.stdout, benches)
+        if result.returncode not in (0, 1) or faults:
+            reason = faults[0] if faults else (result.stderr.strip().splitlines() or [f"exit status {result.returncode}"])[-1]
+            raise DatasheetError(f"{' '.join(command)} failed: {reason}; see {Path(out) / f'{name}.log'}")
         folders[name] = folder / "spec"
     return folders
 
 
-def _failed_run(line):
-    return bool(re.match(r"^\S+ \S.*: (\d+ of \d+ runs failed|.*; see \S+run\.log)", line))
+FIGURE_SUMMARY = r"\w+=[^\s,]+(\(sigma [^)]*\))?"
+SUMMARY = re.compile(rf"^{FIGURE_SUMMARY}(, {FIGURE_SUMMARY})*( and \d+ more)?$")
+
+
+def run_faults(stdout, benches):
+    """The summary lines of signoff sim that report a failed run or a missing figure."""
+    faults, seen = [], set()
+    for line in stdout.splitlines():
+        if not line.strip() or line.startswith(("row ", "Not a sign-off")):
+            continue
+        label, _, summary = line.partition(": ")
+        seen.add(label.split()[0])
+        if not SUMMARY.match(summary) or "=none" in summary:
+            faults.append(line)
+    faults += [f"no run of {bench} was reported" for bench in benches if bench not in seen]
+    return faults
 
 
 def run_folder(spec, bench, point):
@@ -473,8 +489,6 @@ def plot_model_spectrum(path_csv, path, netlist="model"):
 
 def plot_layout(path, work):
     """The layout picture of scripts/layout_picture.py, under a title."""
-    import os
-
     raw = Path(work) / "layout.png"
     python = os.environ.get("PYTHON_EXE") or "python3"
     command = [python, str(ROOT / "scripts" / "layout_picture.py"), "--out", str(raw), "--width", "1000"]

@@ -122,3 +122,16 @@ def test_wrdata_with_a_short_line_fails():
 def test_wrdata_without_the_vector_fails():
     with pytest.raises(datasheet.DatasheetError, match="has no onoise_spectrum"):
         datasheet.read_wrdata(CASES / "loop_dm.txt", ["onoise_spectrum"])
+
+
+# SIGNOFF SIM SUMMARIES
+
+def test_missed_rows_are_no_failed_runs():
+    assert datasheet.run_faults((CASES / "sim" / "tt.log").read_text(), ["loop_dm", "noise"]) == []
+    assert datasheet.run_faults((CASES / "sim" / "offset.log").read_text(), ["offset"]) == []
+
+
+def test_failed_or_missing_runs_are_reported():
+    faults = datasheet.run_faults((CASES / "sim" / "tt_failed.log").read_text(), ["loop_dm", "noise", "model"])
+    assert faults[0].startswith("noise tt: ngspice: Error")
+    assert faults[1] == "no run of model was reported"
