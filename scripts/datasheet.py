@@ -409,6 +409,8 @@ def plot_step(raws, path, netlist, band_mv=1.0):
         try:
             vectors = read_raw(raw)
             hold = measure_holds(vectors)[0]
+        except FileNotFoundError:
+            raise DatasheetError(f"{raw} is missing; the step bench writes it") from None
         except (RawFileError, MeasurementError) as error:
             raise DatasheetError(f"{raw}: {error}") from None
         t = vectors["time"]

@@ -135,3 +135,8 @@ def test_failed_or_missing_runs_are_reported():
     faults = datasheet.run_faults((CASES / "sim" / "tt_failed.log").read_text(), ["loop_dm", "noise", "model"])
     assert faults[0].startswith("noise tt: ngspice: Error")
     assert faults[1] == "no run of model was reported"
+
+
+def test_missing_step_raw_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="step.raw is missing"):
+        datasheet.plot_step({"tt": tmp_path / "step.raw"}, tmp_path / "step.png", "schematic")
