@@ -82,6 +82,9 @@ ngspice if missing) and runs `make test`. Other targets:
 
 `python3 -m portage_hold.corners build/signoff/NAME/spec/values.csv signoff/NAME.toml` prints the
 worst corner and figure of every row of a finished run, by the direction of each row's limit.
+`make datasheet` needs `make record` after a whole `signoff run` of every configuration, the
+model parameters in `runs/model/CORNER.txt` from `make model`, and the model bench, and it stops
+with the name of whichever is missing before it simulates anything.
 
 ## Sign-off
 
