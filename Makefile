@@ -16,9 +16,10 @@ TEMP ?=
 VDD ?=
 JOBS ?= 4
 BENCHES := step loop_dm loop_cm noise offset
+DATASHEET_RUNS ?= build/datasheet
 CONDITIONS = $(PYTHON) -m portage_hold.conditions --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
-.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract model
+.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract model record datasheet
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -58,3 +59,9 @@ layout:
 extract: layout
 	set -e; for config in $(DRAWN); do signoff run $$config --only drc,pex,lvs; done
 	set -e; conditions="$$($(CONDITIONS))"; signoff sim $(CONFIG) step $$conditions
+
+record:
+	$(PYTHON) -m portage_hold.record $(CONFIGS)
+
+datasheet: layout
+	$(PYTHON) scripts/datasheet.py --jobs $(JOBS) --out $(DATASHEET_RUNS)
