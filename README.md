@@ -66,7 +66,7 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 `CORNER` takes a corner (`ss_cold`) or a process (`ss`), which picks its corner nearest to `TEMP`;
 `TEMP` and `VDD` change the corner's conditions, so `make bench CORNER=ss TEMP=-40` runs the
 benches at ss_cold. Like `signoff sim`, `make bench` exits non-zero while a row that it prints is
-missed, as noise is today. `.ci/run` installs the Python packages of `requirements.txt` (and make or
+missed at that corner. The noise row belongs to tt, and at other corners it is judged as well. `.ci/run` installs the Python packages of `requirements.txt` (and make or
 ngspice if missing) and runs `make test`. Other targets:
 
 | Target | What it does |
@@ -77,6 +77,7 @@ ngspice if missing) and runs `make test`. Other targets:
 | `make diagram` | redraws `doc/block_diagram.png` |
 | `make layout` | draws the OTA core into `build/gds/` |
 | `make extract` | DRC, extraction and LVS of the two drawn cells through signoff, then the step on the extracted core at `CORNER` |
+| `make model CORNER=ff` | fits and runs the model at the corner (extracted core), prints its figures and records them in `runs/model/CORNER.txt` |
 | `make record` | copies `spec/values.csv` and `spec/table.md` of the finished `signoff run` of every configuration into `runs/record/NAME/`, with a `record.toml` naming the commit, the date and the verdict |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from `runs/record/`, `runs/model/` and its own `signoff sim` runs in `DATASHEET_RUNS` (default `build/datasheet`), on `JOBS` cores |
 
@@ -85,6 +86,26 @@ worst corner and figure of every row of a finished run, by the direction of each
 `make datasheet` needs `make record` after a whole `signoff run` of every configuration, the
 model parameters in `runs/model/CORNER.txt` from `make model`, and the model bench, and it stops
 with the name of whichever is missing before it simulates anything.
+
+## Model
+
+`portage_hold/model.py` is the behavioural model of the track-and-hold. In hold, the first stage
+integrates the loop error at w_t with its rate held within the slew rate, and the output follows
+through the second pole p2, toward the held value that the OTA gain curve A(v) allows
+(v + v_id(v)/beta = v_sampled, with v_id the integral of dv/A). In track, each plate follows the
+100 Ohm source through the input switch's R(v) onto 1 pF, so the held samples of a sine carry the
+switch's distortion. Noise is the hold-mode density integrated plus 2kT/(beta Cs), and the offset
+is the sigma of a short fixed-seed loop.
+
+The `model` bench of `signoff/portage_hold.toml` (`portage_hold/model_bench.py`) fits it at one
+corner from decks that it runs itself on the same netlists as the other benches: w_t and p2 from
+the crossover and margin of loop_dm, beta from loop_dm over the OTA gain at 1 kHz, the slew rate
+from 20% to 60% of the transistor step, the gain curve over +/-1.0 V and the hold noise density
+from `benches/model_hold.spice`, R(v) about VDD/2 from the switch bench, and the offset sigma from
+seeds 1 to 8 of the offset deck. It runs the transistor step as well, and prints
+`ts_error_pct`, the model's 0.1% settling time against the transistors', and `sfdr_db` for a
+4.99 MHz tone of 0.999 V in 1024 coherent samples. Each printed figure says whether it is a model
+parameter, a model figure or the transistors'.
 
 ## Sign-off
 
@@ -107,18 +128,20 @@ row on an extracted bench.
 
 ![OTA core layout](doc/layout.png)
 
-The picture shows th_fc_stage (left) and th_out_stage (right) as drawn at commit 8c85eea, written
+The picture shows th_fc_stage (left) and th_out_stage (right) as drawn at commit 1ce4e27 (the last change of the layout script), written
 by `scripts/layout_picture.py` from the GDS of `make layout`.
 
 - In th_fc_stage the input pair is one row of two-finger units in the order ABBABAAB, sources
   outward, in its own n-well on tail. A dummy finger on tail closes each end, and the tail
   device is split into halves on both sides. The fold sinks with their common-mode shares, the
   cascodes with the o1 reset switches, and the loads in two rows are interdigitated about the same
-  centre line, so the p and n nets see mirrored wiring.
+  centre line, so the p and n nets see mirrored wiring. The two fold-sink degeneration resistors
+  (res_high_po, 714 Ohm) lie side by side below the loads.
 - In th_out_stage the eight Miller units lie in one row in the order PNNPNPPN. Each side's
   plates reach its own channel, p above and n below, so the array is the same for both sides
   turned through 180 degrees. The two nulling resistors lie side by side on the array's centre
-  line, between the array and the drivers.
+  line, between the array and the drivers. The two 0.5 pF output capacitors lie beyond the array,
+  bottom plates on the output channels.
 
 The areas and rows of both cells are in the second table of the results.
 
@@ -144,8 +167,8 @@ so the extracted Miller capacitance reads about 4.6% higher.
 | `spice/` | one hand-written subcircuit per block, the OTA and the top level |
 | `layout/` | the layout script of the OTA core |
 | `benches/` | ngspice decks, their shared hold fixture and start, and the step bench's settling extractor |
-| `portage_hold/` | sizing flow, settling model, gm/ID tables reader, settling extractor, corner resolver, worst-corner picker, run records |
+| `portage_hold/` | sizing flow, settling model, gm/ID tables reader, settling extractor, corner resolver, behavioural model and its bench, worst-corner picker, run records |
 | `data/gmid/` | gm/ID tables generated by `scripts/gmid_sweep.py` |
-| `doc/` | design notes, design review, block diagram |
-| `runs/` | recorded hand runs, the crossings, the step under mismatch and the records of the sign-off runs (`runs/record/`) |
+| `doc/` | datasheet (generated), design notes, design review, block diagram, layout picture |
+| `runs/` | recorded hand runs, the crossings, the step under mismatch, the model runs (`runs/model/`) and the records of the sign-off runs (`runs/record/`) |
 | `tests/faults/` | planted faults that the sign-off runs apply to a copy |
