@@ -11,50 +11,63 @@ common-mode loop closes around each stage.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 8c85eea (the
-later commits change documents and the argument handling of the corner resolver only). The rows of
-`signoff/portage_hold.toml` simulate the extracted OTA core (th_fc_stage and th_out_stage, Magic,
-capacitance only) with the bias, CMFB and sampler as schematic; the margins come from
-`signoff/portage_hold_devices.toml`, which is schematic throughout. The bench named in the last
-column printed the figure. Rows still missed stand in `signoff/pending`.
+Every figure below comes from the `signoff run` of every configuration at commit e13fe0c
+(`make test`, recorded by `make record` in `runs/record/`), the same records that
+`doc/datasheet.md` is generated from. The rows of `signoff/portage_hold.toml` simulate the
+extracted OTA core (th_fc_stage and th_out_stage, Magic, capacitance only) with the bias, CMFB and
+sampler as schematic, the model rows come from the behavioural model fitted on that netlist, and
+the margins come from `signoff/portage_hold_devices.toml`, which is schematic throughout. The
+bench named in the last column printed the figure. Rows still missed stand in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.004 | 0.004 | 0.016 | 0.004 | extracted core | step |
-| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 27.6 | 31.4 | 32.4 | 26.8 | extracted core | step |
-| 0.1 % settling, stretch (ns) | at most 30 | 27.6 | 31.4 (missed) | 32.4 (missed) | 26.8 | extracted core | step |
-| Phase margin, differential loop (deg) | at least 60 | 76.3 | 82.1 | 78.0 | 69.5 | extracted core | loop_dm |
-| Phase margin, common-mode loops 1 and 2 (deg) | at least 60 | 85.6, 110.7 | 80.5, 106.2 | 86.1, 111.2 | 82.2, 106.9 | extracted core | loop_cm |
-| OTA DC gain in the hold configuration (dB) | at least 68 | 107.8 | 109.8 | 101.5 | 102.4 | extracted core | dcgain |
+| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.012 | 0.015 | 0.015 | 0.008 | extracted core | step |
+| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 30.52 | 34.24 | 37.45 | 33.48 | extracted core | step |
+| 0.1 % settling, stretch (ns) | at most 30 | 30.52 (missed) | 34.24 (missed) | 37.45 (missed) | 33.48 (missed) | extracted core | step |
+| Phase margin, differential loop (deg) | at least 60 | 71.3 | 79.4 | 73.9 | 64.5 | extracted core | loop_dm |
+| Phase margin, common-mode loops 1 and 2 (deg) | at least 60 | 86.5, 110.2 | 83.3, 106.4 | 87.3, 110.9 | 82.0, 105.7 | extracted core | loop_cm |
+| OTA DC gain in the hold configuration (dB) | at least 68 | 107.1 | 109.9 | 99.3 | 100.1 | extracted core | dcgain |
 | Offset sigma, 30 fixed seeds, output-referred (mV) | at most 1.5 | 1.37 | | | | extracted core | offset |
-| Output noise, sampled and hold, rms (uV) | at most 200 | 221.4 (missed) | | | | extracted core | noise |
-| Power at 10 MS/s (mW) | at most 1.8 | 1.69 | | | | extracted core | power |
-| Start-up, output common mode within 20 mV (us) | at most 3 | 1.80 | 1.90 | 1.90 | 1.80 | extracted core | startup |
-| Output common mode where the sample is read (mV) | at most 30 | 2.8 | 11.3 | 1.4 | 3.3 | extracted core | step |
-| Common-mode kick, ringing (%) | at most 8.8 | 0.01 | 0.06 | 0.004 | 0.01 | extracted core | loop_cm |
-| Common-mode kick, decay against the crossover | at most 2 | 1.24 | 1.25 | 1.24 | 1.31 | extracted core | loop_cm |
+| Output noise, sampled and hold, rms (uV) | at most 200 | 193.7 | | | | extracted core | noise |
+| Power at 10 MS/s (mW) | at most 1.8 | 1.70 | | | | extracted core | power |
+| Start-up, output common mode within 20 mV (us) | at most 3 | 1.80 | 1.70 | 1.80 | 1.60 | extracted core | startup |
+| Model 0.1 % settling against the transistors (%) | at most 10 | 4.56 | | | | model, extracted core | model |
+| SFDR of the held output near Nyquist, stretch (dB) | at least 66 | 106.5 | | | | model, extracted core | model |
+| Output common mode where the sample is read (mV) | at most 30 | 1.5 | 12.9 | 4.2 | 1.6 | extracted core | step |
+| Common-mode kick, ringing (%) | at most 8.8 | 0.008 | 0.004 | 0.004 | 0.009 | extracted core | loop_cm |
+| Common-mode kick, decay against the crossover | at most 2 | 1.22 | 1.25 | 1.18 | 1.32 | extracted core | loop_cm |
 | Input switch R spread, 0.31 to 1.31 V (Ohm) | at most 50 | 5.96 | | | | schematic | switch |
 | Largest bootstrap device voltage (V) | at most 1.95 | 1.89 | 1.84 | 1.75 | 2.08 (missed) | schematic | switch |
-| Tail V_SD above V_dsat (mV) | at least 50 | 134 | 109 | 131 | 116 | schematic | margins |
-| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 116 | 68 | 103 | 114 | schematic | margins |
+| Tail V_SD above V_dsat (mV) | at least 50 | 140 | 118 | 141 | 112 | schematic | margins |
+| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 118 | 71 | 81 | 75 | schematic | margins |
 
 The drawn blocks have their own configurations, with tt, ss_cold and ff_hot, from the same run:
 
 | Block | Row | tt | ss_cold | ff_hot | Area | Wiring |
 |---|---|---|---|---|---|---|
-| th_fc_stage | gm1 at least 1.1 mS | 1.38 | 1.59 | 1.25 | 17695 um2 | 1127 fF |
-| th_out_stage | Miller capacitance 2.5 to 3.7 pF a side | 3.17 | 3.55 | 2.81 | 5547 um2 | 446 fF |
+| th_fc_stage | gm1 at least 1.1 mS | 1.38 | 1.60 | 1.25 | 20386 um2 | 1214 fF |
+| th_out_stage | Miller capacitance 2.5 to 3.7 pF a side | 3.17 | 3.55 | 2.81 | 7514 um2 | 515 fF |
 
 signoff's own table marks the rows of `signoff/portage_hold.toml` "met on the schematic" although
 their benches simulate the extracted core (the `cells.spice` of each run holds the two cells
-"extracted by Magic"), which stands in `signoff/pending` as a tool item. On the schematic alone
-the same benches give 224.5 uV of noise, 1.43 mV of offset sigma (another draw of the 30 seeds,
-because the device list differs) and settling within 25.3 to 32.0 ns (`signoff sim`, commit
-f536b08).
+"extracted by Magic"), which stands in `signoff/pending` as a tool item. The specification names
+the schematic for the dc gain and noise rows. On the schematic alone the same benches give 99.2 to
+109.9 dB of dc gain and 195.9 uV of noise (`signoff sim --schematic`, commit 7a2c2e0).
+
+The noise row is judged on the .noise estimate of the noise bench, which puts the sampled charge at
+100.9 uV. The model takes it as 2kT/(beta Cs), 115.6 uV, and its total is 201.9 uV
+(`runs/model/tt.txt`). The kit's .noise reads an lvt switch's kT/C about 19% low in power, so the
+margin of the noise row is within the spread of the two estimates, as `signoff/pending` says.
+
+The model figures at the four corners are in `runs/model/` (`make model`). At tt the model settles
+in 29.13 ns against 30.52 ns from the transistors. At the other corners it is 11.6 to 23.5% faster,
+because the transistors ring more after slewing than the fitted two-pole loop
+(`doc/design_notes.md`).
 
 Outside CI the crossings of the specification's ranges meet every row but the bootstrap device
-voltage at 1.98 V (`runs/crossings.md`), and the step under 30 mismatch seeds settles within
-28.1 ns at tt and 33.0 ns at ss_cold (`runs/step_mismatch_tt.log`, `runs/step_mismatch_ss_cold.log`).
+voltage at 1.98 V (`runs/crossings.md`, commit 7a2c2e0). The step under 30 mismatch seeds
+settled within 28.1 ns at tt and 33.0 ns at ss_cold at commit 9a5f3be, before the noise design
+point (`runs/step_mismatch_tt.log`, `runs/step_mismatch_ss_cold.log`), and has not been run since.
 
 ## Use
 
