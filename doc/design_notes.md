@@ -267,8 +267,8 @@ The model (portage_hold/model.py) is fitted at each corner by the `model` bench
 (portage_hold/model_bench.py), which runs the step, loop_dm, model_hold, switch and offset decks
 on the same netlists as the other benches. Its settling is a first-stage integrator at w_t whose
 rate is held within the slew rate, followed by the second pole p2, with w_t and p2 fitted to the
-crossover and phase margin that loop_dm measures. The records of `make model` at commit 7a2c2e0
-(runs/model/, extracted core) give:
+crossover and phase margin that loop_dm measures. The records of `make model` in runs/model/
+(commits c95c591 and 7423ef6, whose circuits and benches are the same, extracted core) give:
 
 | Corner | Model ts (ns) | Transistor ts (ns) | Error (%) | Model SFDR (dB) | Model noise (uV) |
 |---|---|---|---|---|---|
