@@ -94,6 +94,9 @@ ngspice if missing) and runs `make test`. Other targets:
 | `make record` | copies `spec/values.csv` and `spec/table.md` of the finished `signoff run` of every configuration into `runs/record/NAME/`, with a `record.toml` naming the commit, the date and the verdict |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from `runs/record/`, `runs/model/` and its own `signoff sim` runs in `DATASHEET_RUNS` (default `build/datasheet`), on `JOBS` cores |
 
+`make model` records its run even when a row misses at that corner, and then exits non-zero like
+`make bench` (model_agreement, a tt row, misses at ss_hot, where the model is 23.5% fast).
+
 `python3 -m portage_hold.corners build/signoff/NAME/spec/values.csv signoff/NAME.toml` prints the
 worst corner and figure of every row of a finished run, by the direction of each row's limit.
 `make datasheet` needs `make record` after a whole `signoff run` of every configuration, the
