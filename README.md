@@ -65,9 +65,11 @@ because the transistors ring more after slewing than the fitted two-pole loop
 (`doc/design_notes.md`).
 
 Outside CI the crossings of the specification's ranges meet every row but the bootstrap device
-voltage at 1.98 V (`runs/crossings.md`, commit 7a2c2e0). The step under 30 mismatch seeds
-settled within 28.1 ns at tt and 33.0 ns at ss_cold at commit 9a5f3be, before the noise design
-point (`runs/step_mismatch_tt.log`, `runs/step_mismatch_ss_cold.log`), and has not been run since.
+voltage at 1.98 V (`runs/crossings.md`, commit 7a2c2e0). On the schematic the step under 30
+mismatch seeds settles within 36.2 ns at ss_hot, the slowest corner (`runs/step_mismatch_ss_hot.log`,
+commit 6e06e1c). The runs at tt and ss_cold (28.1 and 33.0 ns, `runs/step_mismatch_tt.log` and
+`runs/step_mismatch_ss_cold.log`) are from commit 9a5f3be, before the noise design point, and have
+not been repeated.
 
 ## Use
 
