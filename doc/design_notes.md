@@ -261,6 +261,15 @@ signoff/th_fc_stage.toml`, gm1 1.25 mS worst, and `signoff run signoff/th_out_st
 capacitance 3.55 pF worst). The stretch row of 30 ns settling is now missed at every corner, and
 the settling row keeps 2.6 ns at ss_hot.
 
+## Start-up excursion of the summing plates deepened
+
+After the design point, a copy of the start-up bench that saves the summing plates
+(runs/startup_sum.spice, schematic) shows them at -0.62 V at tt near 0.56 us and below -0.1 V
+for 142 ns in all, against -0.17 V and 7 ns at commit 9a5f3be. The dips fall in the holds of 0.5
+to 0.6 us, while vbn is still rising (it settles at 0.8 us) and the outputs sit near ground, so the
+flip carries the low outputs onto the summing plates. After 2.2 us no dip goes below ground. It
+has not been mended, and it stands in signoff/pending.
+
 # Model
 
 The model (portage_hold/model.py) is fitted at each corner by the `model` bench
