@@ -1,8 +1,9 @@
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from portage_hold import tomlfile
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "portage_hold.limits.toml"
 
@@ -39,12 +40,7 @@ class Conditions:
 
 def load_corners(path=LIMITS):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ConditionError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConditionError(f"{path} is not valid TOML ({error})") from None
+    table = tomlfile.load(path, ConditionError)
     corners = []
     for entry in table.get("corner", []):
         try:

@@ -2,9 +2,10 @@ import argparse
 import csv
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from portage_hold import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -94,40 +95,36 @@ def read_values(path):
 
 # LIMITS FILES
 
-def _load(path):
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path} is not valid TOML ({error})") from None
-
-
-def config_files(config, root=None):
-    """The configuration and every file it includes, the configuration first.
+def config_tables(config, root=None):
+    """(path, table) of the configuration and of every file it includes, the configuration first.
 
     As in signoff, include paths are relative to the project's root.
     """
     config = Path(config)
     root = Path(root) if root is not None else ROOT
-    files, pending = [], [config]
+    tables, pending = [], [config]
     while pending:
         path = pending.pop(0)
-        if path.resolve() in [known.resolve() for known in files]:
+        if path.resolve() in [known.resolve() for known, _ in tables]:
             continue
-        table = _load(path)
-        files.append(path)
+        table = tomlfile.load(path, CornerError)
+        tables.append((path, table))
         include = table.get("include", [])
         for name in [include] if isinstance(include, str) else include:
             pending.append(root / name)
-    return files
+    return tables
 
 
 def read_directions(config, root=None):
     """min and max of every [[spec]] row of a configuration and its included files, by row name."""
+    return directions_of(config_tables(config, root))
+
+
+def directions_of(tables):
+    """min and max of every [[spec]] row of (path, table) pairs, by row name."""
     directions = {}
-    for path in config_files(config, root):
-        for entry in _load(path).get("spec", []):
+    for path, table in tables:
+        for entry in table.get("spec", []):
             name = entry.get("name")
             if not name:
                 raise CornerError(f"{path} has a [[spec]] row without a name")

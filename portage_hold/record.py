@@ -5,10 +5,10 @@ import json
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from portage_hold import tomlfile
 from portage_hold.corners import CornerError, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,12 +51,7 @@ class Record:
 
 def config_name(config):
     config = Path(config)
-    try:
-        table = tomllib.loads(config.read_text())
-    except FileNotFoundError:
-        raise RecordError(f"{config} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{config} is not valid TOML ({error})") from None
+    table = tomlfile.load(config, RecordError)
     name = table.get("name", config.stem)
     if "$" in name:
         raise RecordError(f"{config}: the name {name!r} depends on [vars], which make record does not resolve")
@@ -184,12 +179,8 @@ def read_record(name, records=RECORDS):
     """A record written by make record, checked for every file and key the datasheet reads."""
     folder = Path(records) / name
     path = folder / "record.toml"
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise RecordError(f"{path} is missing; run `signoff run` on the configuration {name}, then `make record`") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path} is not valid TOML ({error})") from None
+    table = tomlfile.load(path, RecordError,
+                          missing=f"{path} is missing; run `signoff run` on the configuration {name}, then `make record`")
     keys = ("config", "commit", "dirty", "date", "verdict", "verdict_line")
     missing = [key for key in keys if key not in table]
     if missing:

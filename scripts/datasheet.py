@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from portage_hold.conditions import ConditionError, load_corners  # noqa: E402
-from portage_hold.corners import CornerError, pick, read_directions, read_values  # noqa: E402
+from portage_hold import tomlfile  # noqa: E402
+from portage_hold.corners import CornerError, config_tables, directions_of, pick, read_values  # noqa: E402
 from portage_hold.record import RecordError, config_name, read_record  # noqa: E402
 from portage_hold.settling import MeasurementError, RawFileError, measure_holds, read_raw  # noqa: E402
 
@@ -40,16 +40,6 @@ class DatasheetError(ValueError):
 
 
 # CONFIGURATIONS
-
-def load_toml(path):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path} is not valid TOML ({error})") from None
-
 
 def configurations(folder=ROOT / "signoff"):
     found = sorted(path for path in Path(folder).glob("*.toml") if not path.name.endswith(".limits.toml"))
@@ -74,11 +64,13 @@ class Source:
 
 def read_source(config, root=ROOT):
     config = Path(config)
-    files = [config]
-    table = load_toml(config)
-    include = table.get("include", [])
-    files += [root / name for name in ([include] if isinstance(include, str) else include)]
-    tables = [table] + [load_toml(path) for path in files[1:]]
+    try:
+        pairs = config_tables(config, root)
+        directions = directions_of(pairs)
+    except CornerError as error:
+        raise DatasheetError(str(error)) from None
+    tables = [table for _, table in pairs]
+    table = tables[0]
 
     library = table.get("library", {})
     cells = tuple(library.get("cells", []))
@@ -91,10 +83,6 @@ def read_source(config, root=ROOT):
 
     # The included limits come first, as in signoff's own table
     rows = [row for part in tables[1:] + tables[:1] for row in part.get("spec", [])]
-    try:
-        directions = read_directions(config, root)
-    except CornerError as error:
-        raise DatasheetError(str(error)) from None
     return Source(config, config_name(config), {bench["name"]: bench for bench in table.get("bench", [])},
                   frozenset(extracted), cells, directions,
                   {row["name"]: row.get("about", "") for row in rows},
@@ -245,7 +233,7 @@ def read_model_files(corners, folder=MODEL_RUNS):
 # SIMULATIONS
 
 def check_model_bench(config=CONFIG):
-    if "model" not in {bench.get("name") for bench in load_toml(config).get("bench", [])}:
+    if "model" not in {bench.get("name") for bench in tomlfile.load(config, DatasheetError).get("bench", [])}:
         raise DatasheetError(f"{config} has no model bench yet, so the model's step and spectrum can't be drawn")
 
 
