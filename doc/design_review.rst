@@ -4,8 +4,9 @@ Design review
 The plan was read for faults before the first cut was drawn. Each finding below is kept with the
 fix that the design carries and the bench or run that shows it. Findings R1 to R13 come from the
 review of the plan; S1 comes from a second reading of the plan and the specification; R14 to R21
-come from a rerun of the first cut at every corner. Rows marked "later" name a part that is not
-built yet and stands in ``signoff/pending``.
+come from a rerun of the first cut at every corner. The work on the model and the noise design
+point closed R4 and S1. Rows marked "later" name a part that is not built yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +44,12 @@ built yet and stands in ``signoff/pending``.
    * - R4
      - Noise left out the output stage and referred kT/C without beta.
      - serious
-     - Cc 3 pF per side; the noise bench integrates the sampled charge and both stages. The first
-       cut misses the limit (see the noise row of the pending list).
-     - noise bench at tt with sampled, first-stage and output-stage parts.
+     - Cc 3 pF per side; the noise bench integrates the sampled charge and both stages. The fold
+       sinks are degenerated and each output carries 0.5 pF more, which meets the limit with
+       193.7 uV on the extracted core (signoff run at commit e13fe0c). The model's 2kT/(beta Cs)
+       gives 201.9 uV, listed as noise_estimate_margin.
+     - noise bench at tt with sampled, first-stage and output-stage parts; noise_parts by device;
+       the model bench's noise figures.
    * - R5
      - Regular transmission gates barely conduct near mid-supply at ss_cold, 1.62 V.
      - serious
@@ -110,9 +114,11 @@ built yet and stands in ``signoff/pending``.
        holds only amplifier terms.
      - serious
      - The input switch is a constant-V_GS bootstrapped NMOS. Own row: r_input_dr_ohm at most
-       50 Ohm over 0.31 to 1.31 V at tt. The model must take the switch bench's R(V) curve into its
-       tracking phase before computing SFDR.
-     - switch bench at tt; the SFDR model is later.
+       50 Ohm over 0.31 to 1.31 V at tt. The model's tracking phase takes the switch bench's R(v)
+       about VDD/2 +/- 0.5 V, and its SFDR is 106.5 dB at tt (model, extracted core).
+     - switch bench at tt; model bench (sfdr_db); the fault tests/faults/boot_cap_too_small.patch
+       fails the switch row and lowers the model's SFDR to 80.0 dB
+       (runs/model/fault_boot_cap_too_small.txt).
    * - R14
      - The small-signal benches pinned through 1 GOhm, so .op landed on the latched hold at
        ff_hot and ss_cold and the pins added a 2 to 3 kHz pole to the common-mode return ratios.
