@@ -27,7 +27,7 @@ deps:
 size: deps
 	$(PYTHON) -m portage_hold.size --ts $(TS) --ess $(ESS) --pm $(PM) spice/*.spice
 
-bench:
+bench: layout
 	set -e; conditions="$$($(CONDITIONS))"; signoff sim $(CONFIG) $(BENCHES) $$conditions -j $(JOBS)
 
 conditions:
@@ -44,13 +44,13 @@ test: deps layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-switch:
+switch: layout
 	signoff sim $(CONFIG) switch --corner tt,ss_cold
 
 diagram:
 	$(PYTHON) scripts/block_diagram.py
 
-step-mismatch:
+step-mismatch: layout
 	$(PYTHON) scripts/step_mismatch.py --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)' --jobs $(JOBS)
 
 layout:

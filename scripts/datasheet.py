@@ -133,7 +133,9 @@ def row_limit(direction):
 
 
 def number(value):
-    return f"{value:.4g}"
+    # A figure that rounds to zero prints as 0, never as -0
+    text = f"{value:.4g}"
+    return "0" if float(text) == 0 else text
 
 
 @dataclass

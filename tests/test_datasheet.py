@@ -140,3 +140,12 @@ def test_failed_or_missing_runs_are_reported():
 def test_missing_step_raw_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="step.raw is missing"):
         datasheet.plot_step({"tt": tmp_path / "step.raw"}, tmp_path / "step.png", "schematic")
+
+
+# NUMBERS
+
+def test_numbers_keep_four_digits_and_no_negative_zero():
+    assert datasheet.number(-0.0) == "0"
+    assert datasheet.number(-1e-9) == "-1e-09"
+    assert datasheet.number(37.4512) == "37.45"
+    assert datasheet.number(-2.5) == "-2.5"
