@@ -27,14 +27,14 @@ deps:
 size: deps
 	$(PYTHON) -m portage_hold.size --ts $(TS) --ess $(ESS) --pm $(PM) spice/*.spice
 
-bench: layout
+bench: deps layout
 	set -e; conditions="$$($(CONDITIONS))"; signoff sim $(CONFIG) $(BENCHES) $$conditions -j $(JOBS)
 
 conditions:
 	@$(CONDITIONS)
 
 # The run is recorded in runs/model/ whatever signoff sim says of the rows, and its status kept.
-model: layout
+model: deps layout
 	set -e; conditions="$$($(CONDITIONS))"; status=0; \
 	signoff sim $(CONFIG) model $$conditions --out build/model || status=$$?; \
 	$(PYTHON) scripts/record_model.py build/model runs/model --command "make model CORNER=$(CORNER)$(if $(TEMP), TEMP=$(TEMP))$(if $(VDD), VDD=$(VDD))"; \
@@ -44,24 +44,24 @@ test: deps layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-switch: layout
+switch: deps layout
 	signoff sim $(CONFIG) switch --corner tt,ss_cold
 
-diagram:
+diagram: deps
 	$(PYTHON) scripts/block_diagram.py
 
-step-mismatch: layout
+step-mismatch: deps layout
 	$(PYTHON) scripts/step_mismatch.py --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)' --jobs $(JOBS)
 
 layout:
 	$(LAYOUT_PYTHON) layout/ota_core.py
 
-extract: layout
+extract: deps layout
 	set -e; for config in $(DRAWN); do signoff run $$config --only drc,pex,lvs; done
 	set -e; conditions="$$($(CONDITIONS))"; signoff sim $(CONFIG) step $$conditions
 
-record:
+record: deps
 	$(PYTHON) -m portage_hold.record $(CONFIGS)
 
-datasheet: layout
+datasheet: deps layout
 	$(PYTHON) scripts/datasheet.py --jobs $(JOBS) --out $(DATASHEET_RUNS)
