@@ -187,3 +187,66 @@ point closed R4 and S1. Rows marked "later" name a part that is not built yet an
      - switch bench at every corner; signoff/pending rows bootstrap_device_voltage and
        supply_model_range.
 
+
+Modes
+-----
+
+The plan's modes (gain-of-two range, power-down, controller) were read against the design as built
+before any of them was drawn. None of the findings below is mended yet. Each stays open until the
+part that it concerns is built, and each names the test or run that must then show it gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Opening the gain-of-two Miller units on the zp side only leaves them on the output. C2 grows
+       by 1.5 pF a side, p2/w_c falls from 2.8 to 1.6 (about 58 deg) and settling takes about
+       42 ns at ss_hot. The slew does not double either, because the class-A source must carry
+       (1 + C2/Cc) I1, about 214 uA a side against 160 uA.
+     - serious
+     - Open, with the gain-of-two range. Units switched at both plates and held at quiet levels,
+       the switch parasitics counted in C1 and C2, Rc set for the gain-of-two Cc and C2, and the
+       output current set for that mode within 1.8 mW.
+     - loop_dm and step in gain-of-two at every corner on the extracted core, printing the rising
+       side's least source current.
+   * - M2
+     - A power-down registered only on phi1 cannot wake when the converter stops phi1. The phase
+       buffers and bootstraps keep toggling, the flops alone take about 2 uA at 10 MHz, and an
+       ideal reference source has no path once the mirror is cut.
+     - serious
+     - Open, with power-down. Clocks stopped in power-down, conditioned phases forced low, pd
+       released without a clock edge, the counter's clock stopped, the reference given through a
+       source with compliance and the IP's own supply pin measured.
+     - power-down current at tt and ff_hot with the clocks stopped; wake from stopped clocks at
+       every corner; an Icarus case with pd_req falling while phi1 is stopped.
+   * - M3
+     - Every wake repeats the start-up excursion of the summing plates, while the outputs sit
+       near ground and vbn rises (R26).
+     - moderate
+     - Open, with the controller. The sampler is held in track until the bias has settled, with
+       the CMFB running.
+     - wake and start-up benches printing the lowest summing-plate voltage at every corner.
+   * - M4
+     - A request that changes on the edge that makes phi1 leads the capture edge by the 1 ns gap
+       only. It is caught at ff_hot and may slip a sample at ss_cold, and the flow's stock 20 %
+       input delays hide it.
+     - moderate
+     - Open, with the controller's modes. Requests are launched on the falling edge of phi1 and
+       the input delays are constrained to that window.
+     - mode-change bench at ss_cold and ff_hot with the request at both ends of its window,
+       printing the first sample at the new gain.
+   * - M5
+     - The kit's MIM model has no parasitic and the sampler is schematic, so C2/C1 is exactly one
+       and a systematic gain row cannot fail, while 1 fF on one unit's summing plate in layout is
+       0.2 %.
+     - moderate
+     - Open, with the gain-of-two range. The gain rows are judged on the drawn and extracted
+       sampling array.
+     - gain error on the extracted array at every corner, with a planted 1 fF asymmetry in the
+       layout that must fail it.
