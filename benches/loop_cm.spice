@@ -44,8 +44,10 @@ Ikick2n 0 yn DC 0 PULSE(0 {kick2} 100n 0.2n 0.2n 2n 10)
 .control
 * LOOP RETURN RATIOS
 * A return ratio's phase is a lag, so its value at 1 kHz is taken in (-360, 0] and the rest of the
-* sweep follows it continuously. Loop 1 starts near -180 deg: it closes around the positive path,
-* whose gain is above one at low frequency, so the kick below shows the closed loops settle.
+* sweep follows it continuously. Both loops start near -180 deg: each closes around the positive
+* path, whose gain is above one at low frequency, so each return ratio must stay above one there
+* and the kick below shows the closed loops settle. A loop that never falls through 0 dB prints its
+* margin as nan, which fails the row as unmeasured instead of stopping the deck.
 save vcmfb1 n1 vprb1#branch vcmfb2 n2 vprb2#branch
 foreach loop 1 2
   alter vprb{$loop} ac = 1
@@ -64,18 +66,26 @@ foreach loop 1 2
   if tph[0] > 0
     let tph = tph - 360
   end
-  meas ac ugf when tdb = 0
-  meas ac phase_at_ugf find tph at = ugf
-  let pm_deg = 180 + phase_at_ugf
-  let ugf_mhz = ugf / 1e6
   let gain_1k_db = tdb[0]
   let phase_1k_deg = tph[0]
-  echo "# loop $loop: return ratio $&gain_1k_db dB at $&phase_1k_deg deg at 1 kHz, crossover $&ugf_mhz MHz"
-  echo "pm_deg = $&pm_deg"
-  if $loop = 1
-    set ugf_1 = "$&ugf"
+  set crossover = none
+  if gain_1k_db > 0 and vecmin(tdb) < 0
+    meas ac ugf when tdb = 0
+    meas ac phase_at_ugf find tph at = ugf
+    let pm_deg = 180 + phase_at_ugf
+    let ugf_mhz = ugf / 1e6
+    echo "# loop $loop: return ratio $&gain_1k_db dB at $&phase_1k_deg deg at 1 kHz, crossover $&ugf_mhz MHz"
+    echo "pm_deg = $&pm_deg"
+    set crossover = "$&ugf"
   else
-    set ugf_2 = "$&ugf"
+    echo "# loop $loop: return ratio $&gain_1k_db dB at $&phase_1k_deg deg at 1 kHz, and it never falls through 0 dB"
+    echo "pm_deg = nan"
+  end
+  echo "cm_gain_1k_db = $&gain_1k_db"
+  if $loop = 1
+    set ugf_1 = $crossover
+  else
+    set ugf_2 = $crossover
   end
 end
 
@@ -104,13 +114,12 @@ echo "# positive path, both loops held: return ratio $&pos_gain_1k below zero at
 echo "pos_gain_1k = $&pos_gain_1k"
 
 * KICK IN STATIC HOLD
-* The kicked common mode, less the same static hold without the kick, must come back without
-* ringing and at the pace of the loops. Its tail from 20% to 2% of the peak gives the decay time
-* constant, printed against 1 / (2 pi f_c) of the loop kicked, and the excursion past the rest
-* level is printed as a share of the peak (8.8% is the ringing of a two-pole loop with 60 deg of
-* margin). The guides are off and the pins become 1 MOhm and 1 kH, because the flux of 1 GH stalls
-* the time step and 1 mOhm turns the rounding of the start levels into large currents. They still
-* hold the operating point and are open above 100 kHz.
+* Each kicked run is written beside the same static hold without the kick, for
+* benches/loop_cm_post.py. Files of an earlier run are removed first, so that a deck that stops
+* early leaves nothing for the post to read. The guides are off and the pins become 1 MOhm and
+* 1 kH, because the flux of 1 GH stalls the time step and 1 mOhm turns the rounding of the start
+* levels into large currents. They still hold the operating point and are open above 100 kHz.
+shell rm -f kick_o1.raw kick_o1.txt kick_y.raw kick_y.txt
 alterparam clocks = 0
 alterparam rpin = 1meg
 alterparam rguide = 1T
@@ -136,20 +145,10 @@ foreach loop 1 2
   reset
   tran 0.5n 1.1u
   linearize v({$node}p) v({$node}n)
-  let excursion = (v({$node}p) + v({$node}n)) / 2 - {$rest_plot}.rest
-  let peak = vecmax(excursion)
-  let peak_time = vecmax(time * (excursion eq peak))
-  let after = time gt peak_time
-  let t20 = vecmax(time * after * (excursion gt 0.2 * peak))
-  let t2 = vecmax(time * after * (excursion gt 0.02 * peak))
-  let tau = (t2 - t20) / ln(10)
-  let kick_tau_ratio = tau * 2 * pi * $ugf
-  let kick_ring_pct = -100 * vecmin(excursion * after) / peak
-  let tau_ns = 1e9 * tau
-  let peak_mv = 1000 * peak
-  echo "# kick into $node: peak $&peak_mv mV, decay $&tau_ns ns, $&kick_ring_pct % past the rest level"
-  echo "kick_tau_ratio = $&kick_tau_ratio"
-  echo "kick_ring_pct = $&kick_ring_pct"
+  let kicked = (v({$node}p) + v({$node}n)) / 2
+  let rest = {$rest_plot}.rest
+  write kick_{$node}.raw rest kicked
+  echo "crossover_hz = $ugf" > kick_{$node}.txt
 end
 rusage time
 .endc
