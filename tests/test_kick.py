@@ -170,7 +170,7 @@ def test_garbled_crossover_fails(name, message):
 
 def test_garbled_raw_fails():
     with pytest.raises(RawFileError):
-        read_kick(CASES / "garbled.raw", CASES / "crossover.txt")
+        read_kick(CASES / "garbled_raw.txt", CASES / "crossover.txt")
 
 
 def test_raw_without_the_rest_run_fails(tmp_path):
@@ -222,7 +222,7 @@ def test_cli_accepts_a_refused_operating_point(tmp_path):
     assert figures(done.stdout) == []
 
 
-@pytest.mark.parametrize("case", ["no folder", "no raw", "no crossover file", "garbled raw", "garbled crossover"])
+@pytest.mark.parametrize("case", ["no folder", "no raw", "no crossover file", "garbled_raw.txt", "garbled crossover"])
 def test_cli_fails_without_whole_files(tmp_path, case):
     for node in ("o1", "y"):
         write_kick(tmp_path, node, decay(50e-9))
@@ -230,8 +230,8 @@ def test_cli_fails_without_whole_files(tmp_path, case):
         (tmp_path / "kick_y.raw").unlink()
     elif case == "no crossover file":
         (tmp_path / "kick_o1.txt").unlink()
-    elif case == "garbled raw":
-        (tmp_path / "kick_o1.raw").write_bytes((CASES / "garbled.raw").read_bytes())
+    elif case == "garbled_raw.txt":
+        (tmp_path / "kick_o1.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
     elif case == "garbled crossover":
         (tmp_path / "kick_y.txt").write_bytes((CASES / "crossover_garbled.txt").read_bytes())
     done = run_cli(None if case == "no folder" else tmp_path)
