@@ -222,7 +222,7 @@ def test_cli_accepts_a_refused_operating_point(tmp_path):
     assert figures(done.stdout) == []
 
 
-@pytest.mark.parametrize("case", ["no folder", "no raw", "no crossover file", "garbled_raw.txt", "garbled crossover"])
+@pytest.mark.parametrize("case", ["no folder", "no raw", "no crossover file", "garbled raw", "garbled crossover"])
 def test_cli_fails_without_whole_files(tmp_path, case):
     for node in ("o1", "y"):
         write_kick(tmp_path, node, decay(50e-9))
@@ -230,7 +230,7 @@ def test_cli_fails_without_whole_files(tmp_path, case):
         (tmp_path / "kick_y.raw").unlink()
     elif case == "no crossover file":
         (tmp_path / "kick_o1.txt").unlink()
-    elif case == "garbled_raw.txt":
+    elif case == "garbled raw":
         (tmp_path / "kick_o1.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
     elif case == "garbled crossover":
         (tmp_path / "kick_y.txt").write_bytes((CASES / "crossover_garbled.txt").read_bytes())
