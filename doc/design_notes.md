@@ -319,3 +319,73 @@ moved by more than 5 mV.
 The transistor step jumps by 0.15 V within the first 0.5 ns of hold (charge sharing as the flip
 switches close) and slopes at 788 V/us there, while it slews at 58 V/us from 2 to 16 ns. The slew
 rate is therefore read between 20% and 60% of the final value.
+
+# Common-mode kick and return ratios
+
+## A runaway kick read as a fast decay
+
+The kick rows read the decay and the ringing after the peak of the kicked common mode. When the
+excursion grows until the run ends, its peak is the last sample and nothing follows it, so the
+deck printed a decay of 0 ns and -0 % of ringing, and both rows passed. The planted fault that
+makes loop 1 positive printed exactly that, and was caught only because that loop had no
+crossover.
+
+The deck now writes each kicked run beside the run without the kick (kick_o1.raw, kick_y.raw) and
+each loop's crossover, and `portage_hold/kick.py` measures them (post `benches/loop_cm_post.py`).
+The window runs from the onset, where the excursion first reaches 10% of its peak, to the end of
+the run. No kick figure is printed when:
+- the peak comes after the first quarter of the window, which only a growing excursion does,
+- the excursion exceeds 2% of the peak anywhere in the last tenth of the window, because the decay
+  is read down to 2% and must end inside the run,
+- the loop kicked has no crossover.
+
+The o1 kick starts its slow tail near 20% of the peak, so a decay still gets a figure up to a time
+constant of about 390 ns, 2.4 times the slowest one that meets the decay row (164 ns at the
+1.94 MHz crossover of ss_hot). Slower decays and growth print nothing, and the rows fail as
+unmeasured. The window stays at 1 us, since every corner's kick is below 0.01% of its peak by
+its end. A refused kick removes the figures of both loops, because the healthy loop's figure
+would otherwise stand alone and pass. A missing or unreadable file stops the post with an
+error. A loop whose return ratio never falls through 0 dB now prints pm_deg = nan in place of a
+failed measure that stopped the deck, so phase_margin_cm fails as unmeasured as well.
+
+## Return ratio at 1 kHz
+
+With both loops held the positive path through the sampling capacitors has a return ratio of
+-80 to -243 at 1 kHz, and neither loop overcomes it alone. In a one-pole picture with loop gains
+L1 and L2 and positive-path gain P at one common-mode node, loop 1's return ratio is
+T1 = -L1 / (P - 1 - L2), which is why both return ratios start near -180 deg. The closed hold is
+stable at low frequency only while |T1| > 1, and |T1| is the factor by which the loop gain can
+fall before the hold latches. The same picture gives a kick decay of
+sqrt((|T| + 1) / (|T| - 1)) times 1 / (2 pi f_c), which is 1.73 at 6 dB and reaches the decay
+row's 2 at 4.4 dB. The row cm_return_ratio_1k therefore asks for at least 6 dB on each loop,
+a gain margin of two against the latched hold.
+
+The planted fault tests/faults/cmfb1_wire_load_in_pf.patch enters the vcmfb1 wire load as 2 pF.
+At tt both loops keep a crossover (0.33 and 0.55 MHz, return ratios 4.0 and 4.1 dB) and the o1
+kick is still 9.2% of its peak in the last 100 ns. At ff_hot both return ratios are -0.4 dB,
+and the kicked o1 excursion grows from 0.48 mV 10 ns after the kick to 0.95 mV at 800 ns and
+2.88 mV at 1.1 us, while the run without the kick drifts by 39 mV. The old reading gives this a
+decay of 0 ns, which passes.
+
+## Figures
+
+`signoff sim signoff/portage_hold.toml loop_cm --corner tt,ss_cold,ss_hot,ff_hot -j 2` at commit
+03f6664, extracted OTA core (th_fc_stage, th_out_stage) with th_bias, th_sampler and th_cmfb
+schematic. The bench takes about 41 s of CPU a corner, as before.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Return ratio at 1 kHz, loop 1 (dB) | at least 6 | 17.45 | 16.00 | 18.24 | 13.65 |
+| Return ratio at 1 kHz, loop 2 (dB) | at least 6 | 20.37 | 18.17 | 21.52 | 15.24 |
+| Kick decay against the crossover, o1 | at most 2 | 1.219 | 1.253 | 1.183 | 1.326 |
+| Kick decay against the crossover, outputs | at most 2 | 0.813 | 0.777 | 0.752 | 0.956 |
+| Kick ringing, o1 (%) | at most 8.8 | 0.0077 | 0.0040 | 0.0041 | 0.0092 |
+| Kick ringing, outputs (%) | at most 8.8 | 0 | 0 | 0 | 0 |
+| Positive path at 1 kHz | | 82.1 | 79.7 | 120.0 | 243.4 |
+
+The kick into the outputs falls to about 5% of its peak within 4 ns, as its charge spreads, so
+its 20% point lies on that drop and its figure is mostly the drop. Its slow tail from 2% to 0.2%
+of the peak decays in 98, 97, 100 and 109 ns, the same pole as the o1 kick's tail (101, 103, 103
+and 115 ns). Against loop 2's crossover that tail is 1.84, 1.79, 1.79 and 2.05, so on the tail
+the output kick would miss the decay row at ff_hot. The post prints the tail in its comment line,
+and the row still judges the 20% to 2% reading.
