@@ -364,8 +364,8 @@ The planted fault tests/faults/cmfb1_wire_load_in_pf.patch enters the vcmfb1 wir
 At tt both loops keep a crossover (0.33 and 0.55 MHz, return ratios 4.0 and 4.1 dB) and the o1
 kick is still 9.2% of its peak in the last 100 ns. At ff_hot both return ratios are -0.4 dB,
 and the kicked o1 excursion grows from 0.48 mV 10 ns after the kick to 0.95 mV at 800 ns and
-2.88 mV at 1.1 us, while the run without the kick drifts by 39 mV. The old reading gives this a
-decay of 0 ns, which passes.
+2.88 mV at 1.1 us, while the run without the kick drifts by 39 mV. Its peak is the last sample,
+so the old reading would have given a decay of 0 ns, which passes.
 
 ## Figures
 
