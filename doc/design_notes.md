@@ -389,3 +389,41 @@ of the peak decays in 98, 97, 100 and 109 ns, the same pole as the o1 kick's tai
 and 115 ns). Against loop 2's crossover that tail is 1.84, 1.79, 1.79 and 2.05, so on the tail
 the output kick would miss the decay row at ff_hot. The post prints the tail in its comment line,
 and the row still judges the 20% to 2% reading.
+
+## Looking for a slip that keeps a crossover and oscillates
+
+The wire-load fault shows the kick rows catching a loop that has become too weak. We also looked
+for the other kind, a slip that raises a common-mode crossover or adds lag, so that a loop still
+crosses 0 dB with a negative margin and the kicked common mode grows. None was found. Each edit
+below was applied to a scratch copy of commit 4f308f1 and run with
+`signoff sim signoff/portage_hold.toml loop_cm --corner tt` (extracted OTA core, th_cmfb
+schematic). Crossovers and margins are for loop 1 and loop 2, against 2.06 and 2.98 MHz and 86.5
+and 110.2 deg unchanged.
+
+- Shares four times wide (W 8.52 um a unit): the clocked hold does not settle (39.4 mV from hold
+  to hold, o1's common mode between 0.25 and 0.58 V), so the deck refuses its operating point and
+  prints no crossover.
+- Loop 2 sense capacitors ten times the area (W = L = 21.88 um): 2.34 and 3.98 MHz, 87.7 and
+  117.9 deg.
+- Loop 1 sense capacitors ten times the area (W = L = 15.34 um): 3.06 and 4.16 MHz, 90.8 and
+  111.0 deg.
+- Loop 2 refresh switches on the opposite phases: 1.58 and 1.85 MHz, 83.8 and 100.1 deg.
+- res_high_po (W 0.35 um) in series with the vcmfb2 line, the source gates behind it: L 100 um
+  gives 79.8 and 93.9 deg. L 1000 um gives 1.39 and 1.44 MHz at 42.0 and 40.8 deg and a kick
+  ringing of 3.2%, and 38.2 and 37.3 deg at ff_hot. L 3000 um gives 0.79 and 0.78 MHz at 15.7 and
+  15.0 deg, and the o1 kick is still 6.2% of its peak in the last 100 ns. At L 10000 um the
+  clocked hold drifts by 1.5 mV from hold to hold and the deck refuses its operating point.
+- The same resistor (L 1000 um) in the vcmfb1 line: 1.27 and 1.35 MHz, 33.3 and 47.8 deg, and a
+  kick decay of 2.59 (ringing 7.7%).
+- Nulling resistors ten times long (L 20.7 um): 97.4 and 128.1 deg. The o1 kick undershoots by
+  14% of its peak within 3 ns and then decays as before, so its 21.5% of ringing is the fast
+  response to the kick pulse and not a loop that rings.
+- Miller units of W = L = 6.07 um: the drawn output stage shorts voutp to voutn, so nothing was
+  measured.
+
+Both return ratios start at -180 deg, and added lag moves the phase at the crossover towards
+-180 deg without passing it. With 3 MOhm in the vcmfb2 line both loops still keep 15 deg, and a
+larger resistor stops the clocked hold from settling before any margin turns negative. In a one-pole picture the loop would need a pole of its own below the
+positive path's unity frequency (392 kHz at tt) to cross 0 dB below -180 deg, and a single slip
+of a size or a node did not give one. The wire-load fault therefore stays the only fault of the
+kick rows.
