@@ -19,7 +19,8 @@ BENCHES := step loop_dm loop_cm noise offset
 DATASHEET_RUNS ?= build/datasheet
 CONDITIONS = $(PYTHON) -m portage_hold.conditions --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
-.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract model record datasheet
+.PHONY: deps size bench conditions test switch step-mismatch step-mismatch-extracted offset-mismatch diagram layout \
+	extract model record datasheet
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -52,6 +53,30 @@ diagram:
 
 step-mismatch:
 	$(PYTHON) scripts/step_mismatch.py --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)' --jobs $(JOBS)
+
+# MISMATCH RUNS ON THE EXTRACTED CORE
+# CORNER is a corner's name here. Each run is recorded in runs/ whatever signoff sim says of
+# the rows, and its status kept.
+OFFSET_SAMPLES ?= 100
+STEP_SAMPLES ?= 30
+
+offset-mismatch: layout
+	set -e; status=0; \
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(OFFSET_SAMPLES) -j $(JOBS) \
+		--out build/offset_mismatch/$(CORNER) || status=$$?; \
+	$(PYTHON) scripts/mismatch_record.py offset build/offset_mismatch/$(CORNER) \
+		runs/offset_mismatch_$(CORNER).log --corner $(CORNER) --samples $(OFFSET_SAMPLES) \
+		--command "make offset-mismatch CORNER=$(CORNER) JOBS=$(JOBS)"; \
+	exit $$status
+
+step-mismatch-extracted: layout
+	set -e; status=0; \
+	signoff sim $(CONFIG) step --corner $(CORNER) --samples $(STEP_SAMPLES) -j $(JOBS) \
+		--out build/step_mismatch/$(CORNER) || status=$$?; \
+	$(PYTHON) scripts/mismatch_record.py step build/step_mismatch/$(CORNER) \
+		runs/step_mismatch_extracted_$(CORNER).log --corner $(CORNER) --samples $(STEP_SAMPLES) \
+		--command "make step-mismatch-extracted CORNER=$(CORNER) JOBS=$(JOBS)"; \
+	exit $$status
 
 layout:
 	$(LAYOUT_PYTHON) layout/ota_core.py
