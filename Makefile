@@ -56,26 +56,28 @@ step-mismatch:
 
 # MISMATCH RUNS ON THE EXTRACTED CORE
 # CORNER is a corner's name here. Each run is recorded in runs/ whatever signoff sim says of
-# the rows, and its status kept.
+# the rows, and its status kept. The revision is taken before the run, since a run takes minutes.
 OFFSET_SAMPLES ?= 100
 STEP_SAMPLES ?= 30
+REVISION = revision="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff layout \
+	|| echo ' with uncommitted changes')"
 
 offset-mismatch: layout
-	set -e; status=0; \
+	set -e; status=0; $(REVISION); \
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(OFFSET_SAMPLES) -j $(JOBS) \
 		--out build/offset_mismatch/$(CORNER) || status=$$?; \
 	$(PYTHON) scripts/mismatch_record.py offset build/offset_mismatch/$(CORNER) \
 		runs/offset_mismatch_$(CORNER).log --corner $(CORNER) --samples $(OFFSET_SAMPLES) \
-		--command "make offset-mismatch CORNER=$(CORNER) JOBS=$(JOBS)"; \
+		--command "make offset-mismatch CORNER=$(CORNER) JOBS=$(JOBS)" --revision "$$revision"; \
 	exit $$status
 
 step-mismatch-extracted: layout
-	set -e; status=0; \
+	set -e; status=0; $(REVISION); \
 	signoff sim $(CONFIG) step --corner $(CORNER) --samples $(STEP_SAMPLES) -j $(JOBS) \
 		--out build/step_mismatch/$(CORNER) || status=$$?; \
 	$(PYTHON) scripts/mismatch_record.py step build/step_mismatch/$(CORNER) \
 		runs/step_mismatch_extracted_$(CORNER).log --corner $(CORNER) --samples $(STEP_SAMPLES) \
-		--command "make step-mismatch-extracted CORNER=$(CORNER) JOBS=$(JOBS)"; \
+		--command "make step-mismatch-extracted CORNER=$(CORNER) JOBS=$(JOBS)" --revision "$$revision"; \
 	exit $$status
 
 layout:
