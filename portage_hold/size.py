@@ -30,6 +30,19 @@ MAX_WIDTH = 2000.0             # um, catches a current or factor typed with the 
 MIM_AREA_CAP = 2.0e-15         # F/um2, sw_cap_mim_ca
 MIM_DW = 0.15                  # um, sw_cap_mim_dw added to W and L
 VT_SLOPE = {"pfet_01v8": 5.856e-3, "nfet_01v8": 3.356e-3}   # V um, sw_mm_vth0
+HIGH_PO_SHEET = 325.0          # Ohm, body sheet resistance
+HIGH_PO_DL = 0.247             # um added to the body length
+HIGH_PO_HEAD = 345.8312        # Ohm um, rhead_ps over (W + 0.1558)
+HIGH_PO_HEAD_DW = 0.1558
+HIGH_PO_BODY_SLOPE = 2.060e-2  # um, sw_mm_sky130_fd_pr__res_high_po over sqrt(W L)
+HIGH_PO_HEAD_SLOPE = 6.300e-2  # um^0.5, sw_mm_sky130_fd_pr__res_generic_po_head over sqrt(W)
+
+# FOLD AS DRAWN
+DEGENERATION_V = 0.12          # V across each main sink's resistor
+SHARE_FRACTION = 1.0 / 8.0     # of each side's sink current, in the common-mode shares
+BUDGET_NETLIST = "th_fc_stage.spice"
+BUDGET_DEVICES = {"pair": "XMinp", "load": "XMldp", "sink": "XMsinkp", "degeneration": "XRdegp",
+                  "share": "XMsinkcp"}
 
 
 class SizingError(RuntimeError):
@@ -86,6 +99,18 @@ class Sized:
     @property
     def gm(self):
         return self.point.gm_id * self.current
+
+
+@dataclass(frozen=True)
+class Budget:
+    beta: float
+    gm1: float
+    parts: dict                # input-referred sigma of each group, V
+    devices: dict              # group: (instances, W um, L um, current A, gm/ID)
+
+    @property
+    def total(self):
+        return math.sqrt(sum(value * value for value in self.parts.values()))
 
 
 @dataclass
@@ -242,6 +267,117 @@ def pair_sigma(sized):
     shape = sized.geometry()
     area = shape.width * shape.length
     return math.sqrt(2.0) * vt_slope(sized.device, shape.width, shape.length) / math.sqrt(area)
+
+
+def gm_id_at(table, length, width, current):
+    """gm/ID of a device of the given L and W carrying current, from the table's curve at L."""
+    density = current / width
+
+    def excess(gm_id):
+        return math.log(table.point(length, gm_id).current_density / density)
+
+    previous = None
+    for step in range(8, 301):
+        gm_id = step * 0.1
+        try:
+            value = excess(gm_id)
+        except ValueError:
+            previous = None
+            continue
+        if previous is not None and previous[1] > 0.0 >= value:
+            return brentq(excess, previous[0], gm_id, xtol=1e-6)
+        previous = (gm_id, value)
+    raise SizingError(f"no gm/ID in {table.path} gives {density * 1e6:.4g} uA/um at L {length:g} um")
+
+
+def high_po(width, length):
+    """Resistance of a res_high_po and its relative mismatch sigma, head and body together."""
+    head = HIGH_PO_HEAD / (width + HIGH_PO_HEAD_DW)
+    body = HIGH_PO_SHEET * (length + HIGH_PO_DL) / width
+    spread = math.hypot(head * HIGH_PO_HEAD_SLOPE / math.sqrt(width),
+                        body * HIGH_PO_BODY_SLOPE / math.sqrt(width * length))
+    return head + body, spread / (head + body)
+
+
+def instance_sizes(text, name, device):
+    """W, L and nf of the one instance called name, which must be the given kit device."""
+    found = []
+    for line in text.splitlines():
+        tokens = line.split("$")[0].split()
+        if tokens and tokens[0].lower() == name.lower():
+            found.append(tokens)
+    if len(found) != 1:
+        raise SizingError(f"{BUDGET_NETLIST} holds {len(found)} instances {name}, and one is expected")
+    tokens = found[0]
+    if f"sky130_fd_pr__{device}" not in (token.lower() for token in tokens):
+        raise SizingError(f"{name} is not a {device}")
+    values = {}
+    for match in PARAMETER.finditer(" ".join(tokens[1:])):
+        values[match.group(1).lower()] = spice_value(match.group(3))
+    if values.get("w") is None or values.get("l") is None:
+        raise SizingError(f"{name} has no numeric W and L")
+    return values["w"], values["l"], int(values.get("nf") or 1)
+
+
+def offset_budget(text, design, tables):
+    """Input-referred offset sigma of each group of the drawn fold, from its netlist's sizes."""
+    nfet, pfet = tables["nfet_01v8"], tables["pfet_01v8"]
+    pair_w, pair_l, _ = instance_sizes(text, BUDGET_DEVICES["pair"], "pfet_01v8")
+    load_w, load_l, _ = instance_sizes(text, BUDGET_DEVICES["load"], "pfet_01v8")
+    sink_w, sink_l, _ = instance_sizes(text, BUDGET_DEVICES["sink"], "nfet_01v8")
+    res_w, res_l, _ = instance_sizes(text, BUDGET_DEVICES["degeneration"], "res_high_po")
+    shares = []
+    for index in range(1, 100):
+        name = f"{BUDGET_DEVICES['share']}{index}"
+        if not re.search(rf"^\s*{name}\s", text, re.IGNORECASE | re.MULTILINE):
+            break
+        shares.append(instance_sizes(text, name, "nfet_01v8"))
+    if not shares:
+        raise SizingError(f"{BUDGET_NETLIST} has no common-mode share {BUDGET_DEVICES['share']}1")
+    if len({(width, length) for width, length, _ in shares}) != 1:
+        raise SizingError("the common-mode shares differ in size")
+    share_w, share_l, _ = shares[0]
+
+    # Currents: the tail splits into the pair, each main sink carries DEGENERATION_V over its
+    # resistor, the shares add their fraction, and the load supplies what the pair does not.
+    resistance, resistor_spread = high_po(res_w, res_l)
+    sink_current = DEGENERATION_V / resistance
+    share_current = sink_current * SHARE_FRACTION / (1.0 - SHARE_FRACTION)
+    load_current = sink_current + share_current - design.id1
+    if load_current <= 0.0:
+        raise SizingError("the sinks carry less than the pair, so the loads would carry no current")
+
+    pair_gm_id = gm_id_at(pfet, pair_l, pair_w, design.id1)
+    load_gm_id = gm_id_at(pfet, load_l, load_w, load_current)
+    sink_gm_id = gm_id_at(nfet, sink_l, sink_w, sink_current)
+    share_gm_id = gm_id_at(nfet, share_l, share_w, share_current / len(shares))
+    gm1 = pair_gm_id * design.id1
+    sink_gm = sink_gm_id * sink_current
+    sink_gain = sink_gm / (1.0 + sink_gm * resistance)
+    root2 = math.sqrt(2.0)
+
+    def vt(device, width, length):
+        return vt_slope(device, width, length) / math.sqrt(width * length)
+
+    # Each group is the difference of two matched sides, hence the square root of two. Four
+    # shares a side add their currents, so their part is that of one share times two.
+    parts = {
+        "pair": root2 * vt("pfet_01v8", pair_w, pair_l),
+        "loads": root2 * vt("pfet_01v8", load_w, load_l) * load_gm_id * load_current / gm1,
+        "sinks": root2 * vt("nfet_01v8", sink_w, sink_l) * sink_gain / gm1,
+        "degeneration resistors": root2 * resistor_spread * sink_current * resistance * sink_gain / gm1,
+        "common-mode shares": (root2 * math.sqrt(len(shares)) * vt("nfet_01v8", share_w, share_l)
+                               * share_gm_id * share_current / len(shares) / gm1),
+    }
+    devices = {
+        "pair": (BUDGET_DEVICES["pair"], pair_w, pair_l, design.id1, pair_gm_id),
+        "loads": (BUDGET_DEVICES["load"], load_w, load_l, load_current, load_gm_id),
+        "sinks": (BUDGET_DEVICES["sink"], sink_w, sink_l, sink_current, sink_gm_id),
+        "degeneration resistors": (BUDGET_DEVICES["degeneration"], res_w, res_l, sink_current, None),
+        "common-mode shares": (f"{len(shares)} x {BUDGET_DEVICES['share']}", share_w, share_l,
+                               share_current, share_gm_id),
+    }
+    return Budget(design.beta, gm1, parts, devices)
 
 
 # PASSIVES
@@ -488,8 +624,23 @@ def report(design):
                      f"{sized.point.vgs:>6.3f}")
     lines.append("")
     parts = ", ".join(f"{name} {value * 1e3:.3g} mV" for name, value in design.offset_parts.items())
-    lines.append(f"offset sigma estimate {design.offset * 1e3:.3g} mV at the output "
+    lines.append(f"offset sigma of the sized devices {design.offset * 1e3:.3g} mV at the output "
                  f"(input-referred {parts})")
+    return "\n".join(lines)
+
+
+def budget_report(budget, path):
+    lines = [f"offset sigma of {path}, from the kit's mismatch slopes at tt, output over beta {budget.beta:.3g}",
+             f"{'part':<24} {'devices':<14} {'W um':>7} {'L um':>6} {'I':>9} {'gm/ID':>6} "
+             f"{'input':>9} {'output':>9}"]
+    for name, value in budget.parts.items():
+        instances, width, length, current, gm_id = budget.devices[name]
+        ratio = f"{gm_id:>6.3g}" if gm_id is not None else f"{'':>6}"
+        lines.append(f"{name:<24} {instances:<14} {dimension(width):>7} {dimension(length):>6} "
+                     f"{engineering(current, 'A'):>9} {ratio} {value * 1e3:>6.3f} mV "
+                     f"{value / budget.beta * 1e3:>6.3f} mV")
+    lines.append(f"{'total':<24} {'':<14} {'':>7} {'':>6} {'':>9} {'':>6} {budget.total * 1e3:>6.3f} mV "
+                 f"{budget.total / budget.beta * 1e3:>6.3f} mV")
     return "\n".join(lines)
 
 
@@ -507,9 +658,14 @@ def main(argv=None):
         ts, ess, pm = (spice_number(value) for value in (args.ts, args.ess, args.pm))
         if ts <= 0.0 or not 0.0 < ess < 100.0 or not 0.0 < pm <= 90.0:
             raise ValueError("need t_s > 0, 0 < ESS < 100 % and 0 < PM <= 90 deg")
-        design = size(ts, ess / 100.0, pm, gmid.load_tables(args.tables))
+        tables = gmid.load_tables(args.tables)
+        design = size(ts, ess / 100.0, pm, tables)
         print(report(design))
         results = rewrite_files(args.netlists, design)
+        for path in args.netlists:
+            if Path(path).name == BUDGET_NETLIST:
+                print("")
+                print(budget_report(offset_budget(Path(path).read_text(), design, tables), path))
     except (SizingError, gmid.TableError, ValueError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1

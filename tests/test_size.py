@@ -254,3 +254,89 @@ def test_nulling_resistor_zero_lands_on_the_second_pole():
     zero = 1.0 / (cc * (rc - 1.0 / gm2))
     assert zero == pytest.approx(gm2 / c2, rel=1e-12)
     assert rc == pytest.approx(750.0, rel=1e-12)
+
+
+# OFFSET BUDGET
+
+def test_high_po_by_hand():
+    # head 345.83 / (8 + 0.1558) = 42.40 Ohm, body 325 (16.28 + 0.247) / 8 = 671.41 Ohm
+    # head spread 42.40 0.063 / sqrt(8) = 0.9445 Ohm, body 671.41 0.0206 / sqrt(130.24) = 1.2120 Ohm
+    resistance, spread = size.high_po(8.0, 16.28)
+    assert resistance == pytest.approx(713.81, rel=1e-4)
+    assert spread == pytest.approx(1.5366 / 713.81, rel=1e-3)
+
+
+def test_gm_id_round_trip():
+    table = gmid.load_tables()["nfet_01v8"]
+    width = table.point(2.0, 10.0).width(6e-6)
+    assert size.gm_id_at(table, 2.0, width, 6e-6) == pytest.approx(10.0, rel=1e-4)
+    assert size.gm_id_at(table, 2.0, width, 12e-6) < 10.0
+
+
+def test_budget_parts_by_hand(design):
+    budget = size.offset_budget((CASES / "fold_budget.spice").read_text(), design, gmid.load_tables())
+    parts = budget.parts
+    assert list(parts) == ["pair", "loads", "sinks", "degeneration resistors", "common-mode shares"]
+
+    # pair: sqrt(2) 5.856 mV um / sqrt(148.18 um 0.61 um) = 0.8711 mV
+    assert parts["pair"] == pytest.approx(0.8711e-3, rel=1e-3)
+
+    # Main sink 0.12 V / 713.81 Ohm = 168.1 uA, shares a seventh of that, load 192.1 - 112.2 uA
+    _, _, _, sink_current, sink_gm_id = budget.devices["sinks"]
+    _, _, _, load_current, load_gm_id = budget.devices["loads"]
+    assert sink_current == pytest.approx(168.11e-6, rel=1e-3)
+    assert load_current == pytest.approx(sink_current * 8 / 7 - design.id1, rel=1e-9)
+
+    # Load: sqrt(2) 5.856 mV um / sqrt(231.99 um 4 um) gm_load / gm1
+    load_part = 2 ** 0.5 * 5.856e-3 / (231.99 * 4) ** 0.5 * load_gm_id * load_current / budget.gm1
+    assert parts["loads"] == pytest.approx(load_part, rel=1e-6)
+
+    # Degeneration: sqrt(2) (dR / R) 0.12 V gm / (1 + gm R) / gm1
+    sink_gm = sink_gm_id * sink_current
+    resistor_part = 2 ** 0.5 * 1.5366 / 713.81 * 0.12 * sink_gm / (1 + sink_gm * 713.81) / budget.gm1
+    assert parts["degeneration resistors"] == pytest.approx(resistor_part, rel=1e-3)
+
+    assert budget.total == pytest.approx(sum(value ** 2 for value in parts.values()) ** 0.5)
+    assert 0.85e-3 < budget.total < 1.0e-3
+
+
+def test_budget_shares_add_as_root_of_count(design):
+    text = (CASES / "fold_budget.spice").read_text()
+    four = size.offset_budget(text, design, gmid.load_tables())
+
+    # Four shares of current I/4 each: sqrt(2) sqrt(4) sigma_VT gm(I/4) / gm1
+    _, _, _, current, gm_id = four.devices["common-mode shares"]
+    slope = size.vt_slope("nfet_01v8", 2.13, 2.0) / (2.13 * 2.0) ** 0.5
+    assert four.parts["common-mode shares"] == pytest.approx(
+        2 ** 0.5 * 2 * slope * gm_id * current / 4 / four.gm1, rel=1e-9)
+
+    one = "\n".join(line for line in text.splitlines()
+                    if not line.startswith(("XMsinkcp2", "XMsinkcp3", "XMsinkcp4")))
+    assert size.offset_budget(one, design, gmid.load_tables()).devices["common-mode shares"][0] == "1 x XMsinkcp"
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("XMldp", "0 instances XMldp"),
+    ("XRdegp", "0 instances XRdegp"),
+    ("XMsinkcp1", "no common-mode share"),
+])
+def test_budget_missing_device_fails(design, drop, message):
+    text = "\n".join(line for line in (CASES / "fold_budget.spice").read_text().splitlines()
+                     if not line.startswith(drop + " "))
+    with pytest.raises(size.SizingError, match=message):
+        size.offset_budget(text, design, gmid.load_tables())
+
+
+def test_budget_wrong_device_fails(design):
+    text = (CASES / "fold_budget.spice").read_text().replace(
+        "XMldp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8", "XMldp loadp vbp vdd vdd sky130_fd_pr__nfet_01v8")
+    with pytest.raises(size.SizingError, match="XMldp is not a pfet_01v8"):
+        size.offset_budget(text, design, gmid.load_tables())
+
+
+def test_make_size_prints_the_budget(tmp_path, capsys):
+    copy = Path(shutil.copy(ROOT / "spice" / "th_fc_stage.spice", tmp_path / "th_fc_stage.spice"))
+    assert size.main(DESIGN_POINT + [str(copy)]) == 0
+    out = capsys.readouterr().out
+    for part in ("pair", "loads", "sinks", "degeneration resistors", "common-mode shares", "total"):
+        assert any(line.startswith(part + " ") for line in out.splitlines()), part
