@@ -41,7 +41,7 @@ write startup_full.raw v(vdd) v(voutp) v(voutn) v(xdut.sump) v(xdut.sumn)
 
 * COMMON MODE AT THE END OF EVERY HOLD
 * The waveforms are put on the 0.1 ns grid of the tran, so each sample is one index.
-linearize v(vdd) v(voutp) v(voutn) v(xdut.sump) v(xdut.sumn)
+linearize v(vdd) v(voutp) v(voutn)
 let step = time[1] - time[0]
 let cm_error = abs((v(voutp) + v(voutn))/2 - v(vdd)/2)
 let periods = 32
@@ -56,29 +56,11 @@ while k >= 0
   let k = k - 1
 end
 
-* SETTLING TIME AND SUMMING PLATES
-* The plate figures are printed only after the output common mode has settled, so a run that
-* never starts prints none.
+* SETTLING TIME
+* benches/startup_full_post.py reads the summing plates from startup_full.raw.
 if settle > 0
   let t_settle_us = settle*1e6
   echo "t_settle_us = $&t_settle_us"
-  let low = v(xdut.sump)
-  let lower = v(xdut.sumn) lt v(xdut.sump)
-  let low = low + lower*(v(xdut.sumn) - v(xdut.sump))
-  let sum_min_v = vecmin(low)
-  let sump_min_v = vecmin(v(xdut.sump))
-  let sumn_min_v = vecmin(v(xdut.sumn))
-  let sum_min_us = vecmax(time*(low le sum_min_v))*1e6
-  let below = low lt -0.1
-  let sum_below_ns = 1e9*step*mean(below)*length(below)
-  let settled = time ge settle
-  let sum_settled_min_v = vecmin(low + (1 - settled)*10)
-  echo "sum_min_v = $&sum_min_v"
-  echo "sum_min_us = $&sum_min_us"
-  echo "sum_below_ns = $&sum_below_ns"
-  echo "sum_settled_min_v = $&sum_settled_min_v"
-  let sum_max_v = max(vecmax(v(xdut.sump)), vecmax(v(xdut.sumn)))
-  echo "# lowest sump $&sump_min_v V, sumn $&sumn_min_v V, highest of both $&sum_max_v V"
 else
   let last_error_mv = cm_error[floor((periods*100n - 1n)/step + 0.5)]*1e3
   echo "# output common mode $&last_error_mv mV from vdd/2 at the last hold, never settled"
