@@ -319,3 +319,69 @@ moved by more than 5 mV.
 The transistor step jumps by 0.15 V within the first 0.5 ns of hold (charge sharing as the flip
 switches close) and slopes at 788 V/us there, while it slews at 58 V/us from 2 to 16 ns. The slew
 rate is therefore read between 20% and 60% of the final value.
+
+# Runs under mismatch and at full-scale start-up
+
+These runs measure the design of commit 2ede5e2 (netlists unchanged since 8553db9) on the extracted
+core beside the schematic bias, CMFB and sampler. Nothing in the circuit was changed.
+
+## Offset over 100 seeds
+
+`make offset-mismatch` (100 fixed seeds at tt, 680 s on two cores) gives 1.51 mV at the output,
+with a mean of 0.28 mV and a 95% interval of 1.33 to 1.75 mV for the sigma
+(runs/offset_mismatch_tt.log). Seeds 1 to 30 of the same run give the 1.37 mV of the locked row,
+seeds 31 to 60 give 1.41 mV and seeds 61 to 90 give 1.65 mV. The row passes on its own draw,
+while the best estimate of the sigma, 1.51 mV, lies above the limit.
+
+`make size` now prints the budget of the drawn fold from the netlist's sizes and the kit's slopes.
+Its currents are the design's: the pair at I_D1, each main sink at 0.12 V over its resistor, the
+shares at an eighth of the sink and the load at the rest. At the tt hold (runs/offset_op.log) the
+pair carries 104.7 uA in place of 112.2 uA and the load 96.0 uA, so the shares carry 32.6 uA, 16%
+of the sink, in place of an eighth. The parts at the OTA input are:
+
+| Part | make size (mV) | tt operating point (mV) |
+|---|---|---|
+| Pair | 0.871 | 0.871 |
+| Loads | 0.135 | 0.155 |
+| Sinks (degenerated, gm R = 0.90) | 0.114 | 0.118 |
+| Degeneration resistors (head and body, 0.22% of 714 Ohm) | 0.164 | 0.169 |
+| Common-mode shares (four 2.13 um units) | 0.193 | 0.220 |
+| Total | 0.924 | 0.935 |
+
+Over beta = 0.665 the total is 1.39 to 1.41 mV at the output, and over the loop's beta of 0.620
+it is 1.49 to 1.51 mV, which is what 100 seeds give. The shares are the second part after the pair
+because they carry twice their planned fraction. The earlier estimate of 0.27 mV for them cannot
+be had from the kit's slope at either current.
+
+## Step under mismatch on the extracted core
+
+`make step-mismatch-extracted` runs the step under 30 fixed seeds (about 800 s a corner on two
+cores). Every seed holds both rows:
+
+| Corner | Settling, worst seed (ns) | Output common mode, worst seed (mV) | Without mismatch (ns, mV) |
+|---|---|---|---|
+| ss_cold | 36.85 (seed 27) | 22.95 (seed 24) | 34.24, 12.91 |
+| ss_hot | 38.25 (seed 3) | 12.32 (seed 24) | 37.45, 4.22 |
+
+At ss_cold the worst polarity of each seed averages 13.2 mV with a spread of 5.6 mV, close to the
+6.5 mV estimated for the single-finger refresh replicas. Three times that spread above the mean
+reaches the 30 mV limit, so 30 seeds show no failure but little margin.
+
+## Summing plates at full-scale start-up
+
+benches/startup_full.spice starts the circuit with each input 0.5 V from VDD/2
+(runs/startup_full.log). The plates go lowest in the holds of 0.45 to 0.65 us, while the outputs
+sit near ground:
+
+| Corner | Lowest plate (V) | At (us) | Below -0.1 V in all (ns) | Lowest after settling (V) |
+|---|---|---|---|---|
+| tt | -0.61 | 0.56 | 286 | -0.02 |
+| ss_cold | -0.82 | 0.65 | 579 | -0.26 |
+| ss_hot | -0.67 | 0.65 | 412 | -0.12 |
+| ff_hot | -0.75 | 0.55 | 216 | 0.23 |
+
+In steady operation the flip pulls one plate down by about 0.38 V at the start of every full-scale
+hold, and the OTA brings it back within 20 ns. The plates rest at 0.14 V in track at ss_cold, so
+there this plate reaches -0.25 V and stays below -0.1 V for about 9 ns of each hold, and at ss_hot
+it reaches -0.11 V for 2 ns. The start-up dips are not mended
+here. A row of -0.3 V on sum_min_v would miss at every corner.
