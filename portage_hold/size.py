@@ -631,6 +631,8 @@ def report(design):
 
 def budget_report(budget, path):
     lines = [f"offset sigma of {path}, from the kit's mismatch slopes at tt, output over beta {budget.beta:.3g}",
+             f"currents: pair I_D1, main sink {DEGENERATION_V:g} V over its resistor, shares "
+             f"{SHARE_FRACTION:.3g} of the sink, load the rest",
              f"{'part':<24} {'devices':<14} {'W um':>7} {'L um':>6} {'I':>9} {'gm/ID':>6} "
              f"{'input':>9} {'output':>9}"]
     for name, value in budget.parts.items():
