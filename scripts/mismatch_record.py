@@ -7,18 +7,30 @@ from pathlib import Path
 
 from scipy.stats import chi2
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from portage_hold import tomlfile  # noqa: E402
+
+CONFIGS = (ROOT / "signoff" / "portage_hold.limits.toml", ROOT / "signoff" / "portage_hold.toml")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 HOLD = re.compile(r"^# (positive|negative) hold from ")
 STEP_FIGURES = ("ts_ns", "hold_error_pct", "out_cm_error_mv")
 POLARITIES = ("positive", "negative")
 
-# Limits that the step record reports against, as the specification's rows set them
-SETTLING_MAX_NS = 40
-OUTPUT_CM_MAX_MV = 30
 
 
 class RecordError(ValueError):
     pass
+
+
+def row_max(name, configs=CONFIGS):
+    """The max of the [[spec]] row called name, from the limits file or the project's own rows."""
+    found = [row for path in configs for row in tomlfile.load(path, RecordError).get("spec", [])
+             if row.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise RecordError(f"{len(found)} rows called {name} with a max, and one is expected")
+    return found[0]["max"]
 
 
 # SAMPLE FOLDERS
@@ -159,12 +171,13 @@ def step_record(out, corner, count):
             worst[name, polarity] = values[seed - 1]
             lines.append(f"{name}_{polarity}_max = {values[seed - 1]:.4g}  # seed {seed}")
 
+    settling_max, cm_max = row_max("settling"), row_max("output_common_mode")
     ts = max(worst["ts_ns", polarity] for polarity in POLARITIES)
     cm = max(worst["out_cm_error_mv", polarity] for polarity in POLARITIES)
-    over_ts = sum(1 for holds in runs if max(holds[p]["ts_ns"] for p in POLARITIES) > SETTLING_MAX_NS)
-    over_cm = sum(1 for holds in runs if max(holds[p]["out_cm_error_mv"] for p in POLARITIES) > OUTPUT_CM_MAX_MV)
-    lines.append(f"# settling: worst {ts:.4g} ns, {over_ts} of {count} seeds above {SETTLING_MAX_NS} ns")
-    lines.append(f"# output common mode: worst {cm:.4g} mV, {over_cm} of {count} seeds above {OUTPUT_CM_MAX_MV} mV")
+    over_ts = sum(1 for holds in runs if max(holds[p]["ts_ns"] for p in POLARITIES) > settling_max)
+    over_cm = sum(1 for holds in runs if max(holds[p]["out_cm_error_mv"] for p in POLARITIES) > cm_max)
+    lines.append(f"# settling: worst {ts:.4g} ns, {over_ts} of {count} seeds above {settling_max:g} ns")
+    lines.append(f"# output common mode: worst {cm:.4g} mV, {over_cm} of {count} seeds above {cm_max:g} mV")
     return lines, netlists(folders[0])
 
 

@@ -149,3 +149,13 @@ def test_main_writes_the_record(tmp_path, capsys):
                               "at commit abc1234")
     assert "vos_mv_sigma = 1.414" in text
     assert "vos_mv_sigma = 1.414" in capsys.readouterr().out
+
+
+def test_limits_come_from_the_rows():
+    assert mismatch_record.row_max("settling") == 40
+    assert mismatch_record.row_max("output_common_mode") == 30
+
+
+def test_unknown_row_fails():
+    with pytest.raises(mismatch_record.RecordError, match="0 rows called no_such_row"):
+        mismatch_record.row_max("no_such_row")
