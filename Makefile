@@ -62,7 +62,7 @@ STEP_SAMPLES ?= 30
 REVISION = revision="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff layout \
 	|| echo ' with uncommitted changes')"
 
-offset-mismatch: layout
+offset-mismatch: deps layout
 	set -e; status=0; $(REVISION); \
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(OFFSET_SAMPLES) -j $(JOBS) \
 		--out build/offset_mismatch/$(CORNER) || status=$$?; \
@@ -71,7 +71,7 @@ offset-mismatch: layout
 		--command "make offset-mismatch CORNER=$(CORNER) JOBS=$(JOBS)" --revision "$$revision"; \
 	exit $$status
 
-step-mismatch-extracted: layout
+step-mismatch-extracted: deps layout
 	set -e; status=0; $(REVISION); \
 	signoff sim $(CONFIG) step --corner $(CORNER) --samples $(STEP_SAMPLES) -j $(JOBS) \
 		--out build/step_mismatch/$(CORNER) || status=$$?; \

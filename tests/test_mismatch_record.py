@@ -159,3 +159,16 @@ def test_limits_come_from_the_rows():
 def test_unknown_row_fails():
     with pytest.raises(mismatch_record.RecordError, match="0 rows called no_such_row"):
         mismatch_record.row_max("no_such_row")
+
+
+def test_rerun_with_the_same_figures_keeps_the_record(tmp_path):
+    out = samples(tmp_path / "out", "offset", "tt", ["vos_mv = 1\n", "vos_mv = 3\n"], "run.log")
+    record = tmp_path / "runs" / "offset.log"
+    arguments = ["offset", str(out), str(record), "--corner", "tt", "--samples", "2", "--command", "make offset-mismatch"]
+    mismatch_record.main([*arguments, "--revision", "abc1234"])
+    mismatch_record.main([*arguments, "--revision", "def5678"])
+    assert "at commit abc1234" in record.read_text()
+
+    changed = samples(tmp_path / "changed", "offset", "tt", ["vos_mv = 1\n", "vos_mv = 4\n"], "run.log")
+    mismatch_record.main(["offset", str(changed), *arguments[2:], "--revision", "def5678"])
+    assert "at commit def5678" in record.read_text()
