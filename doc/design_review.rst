@@ -188,6 +188,67 @@ point closed R4 and S1. Rows marked "later" name a part that is not built yet an
        supply_model_range.
 
 
+Changes after the plan
+----------------------
+
+The o1 reset to vo1ref, the replica refresh levels, the kick rows, the degenerated sinks and the
+output capacitors were read against the plan as built, with a finished sign-off run. R23 belongs
+to the margins of the unity-gain design and stays open with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - The kick rows could not fail on a common mode that runs away. A growing excursion peaks on
+       its last sample, so loop_cm printed a decay of 0 ns and -0 % of ringing, which pass.
+     - serious
+     - ``portage_hold/kick.py`` (post of loop_cm) prints no kick figure when the peak comes after
+       the first quarter of the window, when the excursion is above 2 % of its peak in the last
+       tenth, or when the loop has no crossover. Own row cm_return_ratio_1k asks for at least
+       6 dB on each loop at 1 kHz, argued from the positive path in doc/design_notes.md (worst
+       13.65 dB, loop 1 at ff_hot).
+     - tests/test_kick.py (growing, oscillating and undecayed excursions give no figure); planted
+       fault cmfb1_wire_load_in_pf fails cm_kick_decay. A slip that keeps a crossover and
+       oscillates was looked for and not found, which ``signoff/pending`` lists.
+   * - R23
+     - The noise bench reads the sampled charge through the kit's lvt switches about 19 % low in
+       power, so with 2kT(Cs + Cp)/Cs^2 the total is 199 to 202 uV against 200 uV.
+     - moderate
+     - Later, with the margins of the unity-gain design. Listed as noise_estimate_margin.
+     - noise bench printing the total with the physical kT/C, at most 200 uV at tt.
+   * - R24
+     - The offset parts add up to about 0.92 mV at the OTA input, 1.4 to 1.5 mV at the output over
+       beta 0.665 to 0.620. The row passes on its 30 seeds (1.37 mV), while 100 seeds give
+       1.51 mV.
+     - serious
+     - Not mended yet. ``make size`` prints each part. The common-mode shares are the largest
+       part after the pair because they carry 16 % of the sink in place of an eighth. The retune
+       comes with the margins of the unity-gain design, and offset_sigma_100_seeds is listed.
+     - ``make offset-mismatch`` (runs/offset_mismatch_tt.log, extracted core).
+   * - R25
+     - The single-finger refresh replicas set the output common mode and had never run under
+       mismatch.
+     - minor
+     - None needed. Every one of 30 seeds holds the 30 mV row (worst 22.95 mV at ss_cold and
+       12.32 mV at ss_hot) and settles within 40 ns (worst 36.85 and 38.25 ns). The margin at
+       ss_cold is small (mean 13.2 mV, sigma 5.6 mV).
+     - ``make step-mismatch-extracted`` at ss_cold and ss_hot
+       (runs/step_mismatch_extracted_ss_cold.log, runs/step_mismatch_extracted_ss_hot.log).
+   * - R26
+     - With full-scale inputs the summing plates reach -0.61 V at tt, -0.82 V at ss_cold,
+       -0.67 V at ss_hot and -0.75 V at ff_hot during start-up, and -0.26 V at each full-scale
+       hold at ss_cold.
+     - moderate
+     - Not mended yet. The sampler is to be held in track until the bias has settled, with a row
+       on the lowest plate voltage. Listed as startup_summing_excursion.
+     - startup_full at every corner (runs/startup_full.log, extracted core).
+
 Modes
 -----
 
