@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.linalg import expm
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
@@ -21,7 +22,11 @@ class Parameters:
     """Same-corner figures that the model is built from, in SI units."""
     ugf_hz: float  # crossover of the differential loop gain in hold
     pm_deg: float  # its phase margin
+    loop_f_hz: tuple  # differential loop gain in hold: frequencies
+    loop_db: tuple  # its magnitude
+    loop_deg: tuple  # and phase
     slew_v_per_s: float  # differential output slew rate
+    recovery_s: float  # first-stage recovery from slewing, as charge over slewing current
     beta: float  # feedback factor in hold
     gain_levels_v: tuple  # differential output levels of the gain curve
     gain_values: tuple  # incremental OTA gain (V/V) at each level
@@ -48,12 +53,16 @@ class Parameters:
         for name in ("ugf_hz", "slew_v_per_s", "beta", "cs_f", "vdd"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"model parameter {name} must be positive, not {getattr(self, name)}")
+        if self.recovery_s < 0:
+            raise ModelError(f"the recovery time {self.recovery_s} s is negative")
         if not 0 < self.pm_deg <= 90:
             raise ModelError(f"the phase margin {self.pm_deg} deg is outside (0, 90], which a two-pole loop cannot have")
         if self.beta > 1:
             raise ModelError(f"the feedback factor {self.beta} is above 1")
         for levels, values, what in ((self.gain_levels_v, self.gain_values, "gain curve"),
                                      (self.noise_f_hz, self.noise_density, "noise density"),
+                                     (self.loop_f_hz, self.loop_db, "loop gain"),
+                                     (self.loop_f_hz, self.loop_deg, "loop phase"),
                                      (self.switch_levels_v, self.switch_ohm, "switch resistance")):
             if len(levels) != len(values) or len(levels) < 2:
                 raise ModelError(f"the {what} needs at least two points with one value each")
@@ -64,6 +73,27 @@ class Parameters:
 
 
 # LOOP
+
+LAGS = 8  # lags of the fitted loop
+LAG_SPAN = (0.3, 30.0)  # their log-spaced poles, in multiples of the crossover
+FIT_SPAN = (1 / 40, 10.0)  # band of the fit, in multiples of the crossover
+INTEGRATOR_SPAN = (1 / 150, 1 / 15)  # band in which the loop is read as w_t / s
+FIT_LIMIT = 0.1  # largest relative error of the fit in its band
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    """L(s) = w_t / s * sum_k weight_k p_k / (s + p_k), the weights summing to one."""
+    w_t: float  # rad/s
+    poles: tuple = ()  # rad/s
+    weights: tuple = ()
+    fit_error: float = 0.0  # largest relative error against the measured loop in the fit band
+
+    def gain(self, f_hz):
+        s = 2j * np.pi * np.asarray(f_hz, float)
+        lags = sum(weight * pole / (s + pole) for pole, weight in zip(self.poles, self.weights)) if self.poles else 1.0
+        return self.w_t / s * lags
+
 
 def loop_poles(ugf_hz, pm_deg):
     """w_t and p2 (rad/s) of L(s) = w_t / (s (1 + s/p2)) with its exact crossover at ugf_hz and pm_deg."""
@@ -77,6 +107,52 @@ def loop_poles(ugf_hz, pm_deg):
     w_t = 2 * math.pi * ugf_hz / crossover
     assert abs(phase_margin(ratio) - pm_deg) < 1e-6
     return w_t, ratio * w_t
+
+
+def loop_crossover(f_hz, gain):
+    """First frequency at which |gain| falls through one, interpolated in log frequency."""
+    f_hz, magnitude = np.asarray(f_hz, float), np.abs(np.asarray(gain))
+    below = np.flatnonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))
+    if not below.size:
+        raise ModelError("the loop gain never falls through one")
+    k = below[0]
+    share = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    return float(f_hz[k] * (f_hz[k + 1] / f_hz[k]) ** share)
+
+
+def fit_loop(f_hz, gain_db, gain_deg):
+    """The Loop closest to a measured loop gain near its crossover.
+
+    w_t is the mean of |L| w over a band well below the crossover, where the loop is an
+    integrator. The rest of the loop, L s / w_t, is fitted by the weights of lags at fixed poles,
+    weighted by |L| / |1 + L|^2, the closed loop's sensitivity to it.
+    """
+    f_hz = np.asarray(f_hz, float)
+    measured = 10 ** (np.asarray(gain_db, float) / 20) * np.exp(1j * np.radians(np.asarray(gain_deg, float)))
+    s = 2j * np.pi * f_hz
+    crossing = loop_crossover(f_hz, measured)
+
+    flat = (f_hz >= INTEGRATOR_SPAN[0] * crossing) & (f_hz <= INTEGRATOR_SPAN[1] * crossing)
+    band = (f_hz >= FIT_SPAN[0] * crossing) & (f_hz <= FIT_SPAN[1] * crossing)
+    if flat.sum() < 5 or band.sum() < 4 * LAGS:
+        raise ModelError(f"the loop gain has {flat.sum()} points from {INTEGRATOR_SPAN[0] * crossing:.3g} to "
+                         f"{INTEGRATOR_SPAN[1] * crossing:.3g} Hz and {band.sum()} in the fit band, too few")
+    w_t = float(np.exp(np.mean(np.log(np.abs(measured[flat] * s[flat])))))
+
+    # weights of all lags but the last, which takes the rest of one
+    poles = 2 * np.pi * crossing * np.geomspace(*LAG_SPAN, LAGS)
+    rest = measured[band] * s[band] / w_t
+    lags = poles / (s[band][:, None] + poles)
+    emphasis = np.abs(measured[band]) / np.abs(1 + measured[band]) ** 2 + 0.02
+    system = (lags[:, :-1] - lags[:, -1:]) * emphasis[:, None]
+    target = (rest - lags[:, -1]) * emphasis
+    solution, *_ = np.linalg.lstsq(np.vstack([system.real, system.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)
+    weights = np.append(solution, 1.0 - solution.sum())
+    error = float(np.max(np.abs(lags @ weights / rest - 1)))
+    if error > FIT_LIMIT:
+        raise ModelError(f"the fitted loop is {100 * error:.3g}% off the measured one near the crossover")
+    return Loop(w_t, tuple(poles), tuple(weights), error)
 
 
 # STATIC TRANSFER
@@ -119,55 +195,66 @@ def static_error(beta, gain):
 
 # STEP
 
-def step_response(v_target, w_t, p2, slew, t_end, resolution=2e-3):
+def step_response(v_target, loop, slew, t_end, recovery=0.0, resolution=2e-3):
     """Output of the closed hold loop settling from 0 toward v_target.
 
     The first stage integrates the loop error at w_t, and its rate is held within the slew rate;
-    the output follows it through the second pole p2. Each step of resolution / w_t is solved
+    the output follows it through the loop's lags. While the stage slews, the demand beyond the
+    slew rate charges its fold node up to slew * recovery, and the stage goes on slewing until the
+    shortfall of the demand has drained that charge. Each step of resolution / w_t is solved
     exactly for the regime that holds at its start.
     """
-    if not (w_t > 0 and slew > 0 and t_end > 0):
-        raise ModelError("the step needs a positive w_t, slew rate and length")
-    h = resolution / w_t
+    if not (loop.w_t > 0 and slew > 0 and t_end > 0 and recovery >= 0):
+        raise ModelError("the step needs a positive w_t, slew rate and length and a recovery of at least zero")
+    h = resolution / loop.w_t
     count = int(math.ceil(t_end / h))
     t = np.arange(count + 1) * h
-    output = np.empty(count + 1)
-    integrator = y = 0.0
-    output[0] = 0.0
+
+    # state: integrator, lags, constant one
+    lags = len(loop.poles)
+    size = lags + 2
+    read = np.zeros(size)
+    if lags:
+        read[1:1 + lags] = loop.weights
+    else:
+        read[0] = 1.0
+    base = np.zeros((size, size))
+    for k, pole in enumerate(loop.poles):
+        base[1 + k, 0] = pole
+        base[1 + k, 1 + k] = -pole
 
     # exact transitions of one step
-    if math.isinf(p2):
-        decay = math.exp(-w_t * h)
-    else:
-        system = np.array([[0.0, -w_t], [p2, -p2]])
-        values, vectors = np.linalg.eig(system)
-        transition = (vectors @ np.diag(np.exp(values * h)) @ np.linalg.inv(vectors)).real
-        lag = math.exp(-p2 * h)
+    linear = base.copy()
+    linear[0] = -loop.w_t * read
+    linear[0, -1] += loop.w_t * v_target
+    transitions = {0: expm(linear * h)}
+    for direction in (1, -1):
+        slewing = base.copy()
+        slewing[0, -1] = direction * slew
+        transitions[direction] = expm(slewing * h)
 
+    state = np.zeros(size)
+    state[-1] = 1.0
+    output = np.empty(count + 1)
+    output[0] = 0.0
+    capacity = slew * recovery
+    stored, direction = 0.0, 0
     for n in range(count):
-        demand = w_t * (v_target - y)
-        if abs(demand) <= slew:
-            if math.isinf(p2):
-                y = v_target - (v_target - y) * decay
-            else:
-                integrator, y = v_target + transition @ np.array([integrator - v_target, y - v_target])
-        else:
-            rate = math.copysign(slew, demand)
-            if math.isinf(p2):
-                y += rate * h
-            else:
-                start = integrator
-                integrator = start + rate * h
-                y = integrator - rate / p2 + (y - start + rate / p2) * lag
-        output[n + 1] = y
+        demand = loop.w_t * (v_target - read @ state)
+        if abs(demand) > slew and math.copysign(1, demand) != direction:
+            direction, stored = int(math.copysign(1, demand)), 0.0
+        stored = min(capacity, max(0.0, stored + (direction * demand - slew) * h))
+        regime = direction if abs(demand) > slew or stored > 0 else 0
+        state = transitions[regime] @ state
+        output[n + 1] = read @ state
     return t, output
 
 
-def settling(v_target, w_t, p2, slew, band, t_end=None):
+def settling(v_target, loop, slew, band, recovery=0.0, t_end=None):
     """Seconds to the last entry into v_target +/- band."""
     if t_end is None:
-        t_end = 60.0 / w_t + 3.0 * abs(v_target) / slew
-    t, v = step_response(v_target, w_t, p2, slew, t_end)
+        t_end = 60.0 / loop.w_t + 3.0 * abs(v_target) / slew + 3.0 * recovery
+    t, v = step_response(v_target, loop, slew, t_end, recovery)
     return settling_time(t, v, 0.0, v_target, band)
 
 
@@ -236,8 +323,7 @@ def coherent_bin(record, near):
 
 @dataclasses.dataclass
 class Prediction:
-    w_t: float
-    p2: float
+    loop: Loop
     ts_s: float
     hold_error_pct: float
     noise_v: float
@@ -253,12 +339,12 @@ class Prediction:
 def predict(p, step_v=1.0, band=1e-3, fs=10e6, record=1024, near=0.4995, track_s=49e-9,
             read_s=49e-9):
     """Every model figure of the track-and-hold at one corner."""
-    w_t, p2 = loop_poles(p.ugf_hz, p.pm_deg)
+    loop = fit_loop(p.loop_f_hz, p.loop_db, p.loop_deg)
     v_id = input_error(p.gain_levels_v, p.gain_values)
 
     # step, against its own static target
     target = held_value(step_v, p.beta, v_id)
-    ts = settling(target, w_t, p2, p.slew_v_per_s, band * step_v)
+    ts = settling(target, loop, p.slew_v_per_s, band * step_v, p.recovery_s)
     hold_error = 100.0 * abs(target - step_v) / step_v
 
     # noise
@@ -287,12 +373,12 @@ def predict(p, step_v=1.0, band=1e-3, fs=10e6, record=1024, near=0.4995, track_s
         if final == 0.0:
             residues.append(0.0)
             continue
-        t, v = step_response(final, w_t, p2, p.slew_v_per_s, read_s)
+        t, v = step_response(final, loop, p.slew_v_per_s, read_s, p.recovery_s)
         residues.append(v[-1] - final)
     residue = CubicSpline(levels, residues)
     held = np.array([held_value(value, p.beta, v_id) for value in sampled]) + residue(sampled)
 
     amplitudes = np.abs(np.fft.rfft(held)) * 2 / record
     spectrum = 20 * np.log10(np.maximum(amplitudes, 1e-15) / step_v)
-    return Prediction(w_t, p2, ts, hold_error, math.hypot(hold_noise, kt_c), hold_noise, kt_c,
+    return Prediction(loop, ts, hold_error, math.hypot(hold_noise, kt_c), hold_noise, kt_c,
                       p.offset_sigma_v, sfdr_db(held, tone_bin), tone, amplitude, tuple(spectrum))

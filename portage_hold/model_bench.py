@@ -22,6 +22,7 @@ GAIN_LIMITS = {"level_mv": 5.0, "cm_mv": 5.0, "guide_na": 1000.0}  # a point bey
 SWITCH_POINT = re.compile(r"^# v=(\S+) r_input=(\S+) r_flip=\S+\s*$")
 OFFSET_SEEDS = range(1, 9)  # a short fixed-seed loop; the offset row itself has 30 samples
 SLEW_SPAN = (0.2, 0.6)  # share of the step over which the output slope is read
+SETTLED = 0.01  # share of the slewing current left at the end of the recovery deck
 
 
 class BenchError(RuntimeError):
@@ -136,6 +137,51 @@ def gain_curve(log):
     return tuple(row[1] for row in rows), tuple(row[2] for row in rows)
 
 
+def loop_curve(folder):
+    """Frequency, magnitude (dB) and phase (deg) of the loop gain that loop_dm writes."""
+    path = Path(folder) / "loop_dm.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, skiprows=1)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}")
+    if table.ndim != 2 or table.shape[1] < 3 or len(table) < 50:
+        raise BenchError(f"{path} does not hold a loop gain against frequency")
+    return tuple(table[:, 0]), tuple(table[:, 1]), tuple(np.degrees(np.unwrap(np.radians(table[:, 2]))))
+
+
+def slew_recovery(t, drive, current):
+    """Charge that the first stage still delivers after its input returns from a slew, over its
+    slewing current: the seconds it goes on slewing with no input."""
+    t, drive, current = (np.asarray(values, float) for values in (t, drive, current))
+    swing = np.max(np.abs(drive))
+    if swing < 0.1:
+        raise BenchError(f"model_slew: the input swings by only {swing:.3g} V")
+    high = np.flatnonzero(np.abs(drive) >= 0.99 * swing)
+    before = t < t[np.flatnonzero(np.abs(drive) > 0.01 * swing)[0]]
+    after = np.flatnonzero((t > t[high[-1]]) & (np.abs(drive) <= 0.01 * swing))
+    if before.sum() < 10 or not after.size:
+        raise BenchError("model_slew: the input does not rest, swing and return to rest within the run")
+    rest = float(np.mean(current[before]))
+
+    # slewing current over the last quarter of the swing
+    start, stop = t[high[0]], t[high[-1]]
+    plateau = (t >= stop - 0.25 * (stop - start)) & (t <= stop)
+    slewing = float(np.mean(current[plateau])) - rest
+    if abs(slewing) < 1e-6:
+        raise BenchError(f"model_slew: the stage delivers {slewing * 1e6:.3g} uA while it slews")
+
+    tail = t >= t[after[0]]
+    if abs(current[-1] - rest) > SETTLED * abs(slewing):
+        raise BenchError(f"model_slew: {abs(current[-1] - rest) * 1e6:.3g} uA is still flowing at the end of the run")
+    charge = float(np.trapezoid(current[tail] - rest, t[tail]))
+    recovery = charge / slewing
+    if recovery < 0:
+        raise BenchError(f"model_slew: the stage returns {-charge * 1e15:.3g} fC after the slew instead of delivering it")
+    return recovery, slewing
+
+
 def noise_density(folder):
     path = Path(folder) / "hold_noise.txt"
     if not path.is_file():
@@ -180,6 +226,7 @@ def run(folder, header, netlist, temp_c, vdd, jobs):
         "step": deck_text("step.spice", header, netlist),
         "loop_dm": deck_text("loop_dm.spice", header, netlist),
         "model_hold": deck_text("model_hold.spice", header, netlist),
+        "model_slew": deck_text("model_slew.spice", header, netlist),
         "switch": deck_text("switch.spice", header, netlist, params={"stair_shift": f"{shift:.6g}"}),
     }
     for seed in OFFSET_SEEDS:
@@ -197,9 +244,17 @@ def run(folder, header, netlist, temp_c, vdd, jobs):
     switch_rows = points(results["switch"][1], SWITCH_POINT, "switch")
     offsets = [figures(results[f"offset_{seed}"][1], f"offset_{seed}", ["vos_mv"])["vos_mv"] for seed in OFFSET_SEEDS]
     holds, slews, t, v = transistor_step(results["step"][0])
+    loop_f, loop_db, loop_deg = loop_curve(results["loop_dm"][0])
+    slew_vectors = {name.lower(): values for name, values in read_raw(results["model_slew"][0] / "model_slew.raw").items()}
+    try:
+        recovery, _ = slew_recovery(slew_vectors["time"], slew_vectors["v(id)"],
+                                    0.5 * (slew_vectors["i(vo1p)"] - slew_vectors["i(vo1n)"]))
+    except KeyError as error:
+        raise BenchError(f"model_slew: the raw file has no vector {error}")
 
     parameters = model.Parameters(
-        ugf_hz=ugf_hz, pm_deg=pm_deg, slew_v_per_s=statistics.fmean(slews),
+        ugf_hz=ugf_hz, pm_deg=pm_deg, loop_f_hz=loop_f, loop_db=loop_db, loop_deg=loop_deg,
+        slew_v_per_s=statistics.fmean(slews), recovery_s=recovery,
         beta=10 ** ((loop_1k_db - ota_1k_db) / 20),
         gain_levels_v=levels, gain_values=gains,
         offset_sigma_v=statistics.stdev(offsets) * 1e-3,
@@ -213,8 +268,8 @@ def run(folder, header, netlist, temp_c, vdd, jobs):
 def write_step(folder, parameters, prediction, holds, t, v, span=60e-9):
     """Model and transistor step of the positive hold on one time grid, from the start of hold."""
     positive = holds[0]
-    model_t, model_v = model.step_response(positive.final, prediction.w_t, prediction.p2,
-                                           parameters.slew_v_per_s, span)
+    model_t, model_v = model.step_response(positive.final, prediction.loop, parameters.slew_v_per_s, span,
+                                           parameters.recovery_s)
     grid = np.arange(0.0, span, 50e-12)
     transistor = np.interp(positive.start + grid, t, v)
     modelled = np.interp(grid, model_t, model_v)
@@ -236,15 +291,16 @@ def report(parameters, prediction, holds, vn_hold_bench_uv, gain_10hz_db):
     transistor_ts = max(hold.ts_ns for hold in holds)
     ts_ns = prediction.ts_s * 1e9
     error_pct = 100 * abs(ts_ns - transistor_ts) / transistor_ts
-    w_t, p2 = prediction.w_t, prediction.p2
+    loop = prediction.loop
     gains_db = 20 * np.log10(parameters.gain_values)
     lines = [
-        "# MODEL PARAMETERS (from same-corner decks: loop_dm, model_hold, switch, offset, step)",
+        "# MODEL PARAMETERS (from same-corner decks: loop_dm, model_hold, model_slew, switch, offset, step)",
         f"ugf_mhz = {parameters.ugf_hz / 1e6:.5g}",
         f"pm_deg = {parameters.pm_deg:.4g}",
-        f"wt_mhz = {w_t / 2 / math.pi / 1e6:.5g}",
-        f"p2_mhz = {p2 / 2 / math.pi / 1e6:.5g}",
+        f"wt_mhz = {loop.w_t / 2 / math.pi / 1e6:.5g}",
+        f"loop_fit_error_pct = {100 * loop.fit_error:.3g}",
         f"slew_v_per_us = {parameters.slew_v_per_s / 1e6:.4g}",
+        f"recovery_ns = {parameters.recovery_s * 1e9:.4g}",
         f"beta = {parameters.beta:.4g}",
         f"gain_rest_db = {float(np.interp(0.0, parameters.gain_levels_v, gains_db)):.4g}",
         f"gain_10hz_db = {gain_10hz_db:.4g}",
@@ -266,11 +322,12 @@ def report(parameters, prediction, holds, vn_hold_bench_uv, gain_10hz_db):
         f"ts_error_pct = {error_pct:.4g}",
     ]
     notes = {
-        "ugf_mhz": "model parameter: crossover of the differential loop gain, loop_dm",
-        "pm_deg": "model parameter: its phase margin, loop_dm",
-        "wt_mhz": "model parameter: w_t of the two-pole loop with that crossover and margin",
-        "p2_mhz": "model parameter: second pole of that loop",
+        "ugf_mhz": "crossover of the differential loop gain, loop_dm, which the model fits whole",
+        "pm_deg": "its phase margin, loop_dm",
+        "wt_mhz": f"model parameter: w_t, |L| f of loop_dm from 1/{1 / model.INTEGRATOR_SPAN[0]:.0f} to 1/{1 / model.INTEGRATOR_SPAN[1]:.0f} of the crossover",
+        "loop_fit_error_pct": f"model check: largest error of the fitted loop against loop_dm from 1/{1 / model.FIT_SPAN[0]:.0f} to {model.FIT_SPAN[1]:.0f} times the crossover",
         "slew_v_per_us": f"model parameter: output slope from {SLEW_SPAN[0]:.0%} to {SLEW_SPAN[1]:.0%} of the transistor step, both polarities",
+        "recovery_ns": "model parameter: first-stage charge after a slew over its slewing current, model_slew",
         "beta": "model parameter: loop gain over OTA gain at 1 kHz, loop_dm and model_hold",
         "gain_rest_db": "model parameter: OTA gain of the curve at the rest level, model_hold",
         "gain_10hz_db": "OTA gain at 10 Hz at the clocked operating point, model_hold, as a check of the curve",

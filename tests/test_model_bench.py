@@ -90,3 +90,62 @@ def test_slew_rate_of_a_ramp_and_its_polarity():
     assert model_bench.slew_rate(t, -ramp, start, -1.0) == pytest.approx(50e6, rel=1e-3)
     with pytest.raises(BenchError, match="never crosses"):
         model_bench.slew_rate(t, 0.1 * ramp, start, 1.0)
+
+
+# SLEW RECOVERY
+
+def recovery_case(delay=1.2e-9, level=-100e-6, after=None, rest=1e-6, run=60e-9):
+    t = np.linspace(0, run, 60001)
+    drive = np.interp(t, [0, 2e-9, 2.2e-9, 20.2e-9, 20.4e-9, run], [0, 0, 0.62, 0.62, 0, 0])
+    current = np.where((t > 2.2e-9) & (t < 20.4e-9), level, 0.0) + rest
+    current += np.where((t >= 20.4e-9) & (t < 20.4e-9 + delay), level if after is None else after, 0.0)
+    return t, drive, current
+
+
+def test_recovery_is_the_charge_after_the_return_over_the_slewing_current():
+    recovery, slewing = model_bench.slew_recovery(*recovery_case())
+    assert slewing == pytest.approx(-100e-6, rel=1e-6)
+    assert recovery == pytest.approx(1.2e-9, rel=2e-3)
+    assert model_bench.slew_recovery(*recovery_case(delay=2.4e-9, level=50e-6))[0] == pytest.approx(2.4e-9, rel=2e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    (dict(run=21e-9), "still flowing"),
+    (dict(level=0.0), "while it slews"),
+    (dict(after=100e-6), "returns"),
+])
+def test_bad_recovery_fails(case, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.slew_recovery(*recovery_case(**case))
+
+
+def test_recovery_needs_a_swing_and_a_return():
+    t, drive, current = recovery_case()
+    with pytest.raises(BenchError, match="swings by only"):
+        model_bench.slew_recovery(t, 0.01 * drive, current)
+    with pytest.raises(BenchError, match="return to rest"):
+        model_bench.slew_recovery(t, np.where(t > 2.2e-9, 0.62, drive), current)
+
+
+# LOOP CURVE
+
+def test_loop_curve_is_read_with_its_phase_unwrapped(tmp_path):
+    (tmp_path / "loop_dm.txt").write_text((CASES / "loop_dm.txt").read_text())
+    f, gain_db, gain_deg = model_bench.loop_curve(tmp_path)
+    assert len(f) == 57 and f[0] == pytest.approx(1e3)
+    assert gain_db[0] == pytest.approx(92.2, abs=0.1)
+    assert np.all(np.diff(gain_deg) < 1)
+    assert gain_deg[-1] < -180
+
+
+def test_missing_or_garbled_loop_curve_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        model_bench.loop_curve(tmp_path)
+    lines = (CASES / "loop_dm.txt").read_text().splitlines()
+    lines[20] = lines[20].replace("e", "x", 1)
+    (tmp_path / "loop_dm.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        model_bench.loop_curve(tmp_path)
+    (tmp_path / "loop_dm.txt").write_text("\n".join(lines[:10]) + "\n")
+    with pytest.raises(BenchError, match="does not hold"):
+        model_bench.loop_curve(tmp_path)
