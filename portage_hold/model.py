@@ -312,8 +312,10 @@ def sfdr_db(samples, signal_bin):
 
 
 def coherent_bin(record, near):
-    """Odd bin next to near * record that shares no factor with the record length."""
-    candidate = int(round(near * record)) | 1
+    """Odd bin at or below near * record that shares no factor with the record length."""
+    candidate = int(math.floor(near * record))
+    if candidate % 2 == 0:
+        candidate -= 1
     while math.gcd(candidate, record) != 1:
         candidate -= 2
     return candidate

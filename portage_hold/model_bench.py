@@ -22,6 +22,7 @@ GAIN_LIMITS = {"level_mv": 5.0, "cm_mv": 5.0, "guide_na": 1000.0}  # a point bey
 SWITCH_POINT = re.compile(r"^# v=(\S+) r_input=(\S+) r_flip=\S+\s*$")
 OFFSET_SEEDS = range(1, 9)  # a short fixed-seed loop; the offset row itself has 30 samples
 SLEW_SPAN = (0.2, 0.6)  # share of the step over which the output slope is read
+SHORT_RECORD = 64  # samples of the transistor record of `make sfdr`
 SETTLED = 0.01  # share of the slewing current left at the end of the recovery deck
 
 
@@ -287,7 +288,7 @@ def write_spectrum(folder, spectrum_db, fs=10e6):
             handle.write(f"{index * fs / record / 1e6:.6f},{level:.3f}\n")
 
 
-def report(parameters, prediction, holds, vn_hold_bench_uv, gain_10hz_db):
+def report(parameters, prediction, short, holds, vn_hold_bench_uv, gain_10hz_db):
     transistor_ts = max(hold.ts_ns for hold in holds)
     ts_ns = prediction.ts_s * 1e9
     error_pct = 100 * abs(ts_ns - transistor_ts) / transistor_ts
@@ -317,6 +318,8 @@ def report(parameters, prediction, holds, vn_hold_bench_uv, gain_10hz_db):
         f"tone_mhz = {prediction.tone_hz / 1e6:.5g}",
         f"tone_amplitude_v = {prediction.amplitude_v:.4g}",
         f"sfdr_db = {prediction.sfdr_db:.4g}",
+        f"tone_short_mhz = {short.tone_hz / 1e6:.6g}",
+        f"sfdr_short_db = {short.sfdr_db:.4g}",
         "# TRANSISTORS (the step deck at this corner, for the comparison)",
         f"transistor_ts_ns = {transistor_ts:.4g}",
         f"ts_error_pct = {error_pct:.4g}",
@@ -343,6 +346,8 @@ def report(parameters, prediction, holds, vn_hold_bench_uv, gain_10hz_db):
         "tone_mhz": "model figure: near-Nyquist tone, coherent in 1024 samples at 10 MS/s",
         "tone_amplitude_v": "model figure: its differential amplitude, kept inside the switch's measured range",
         "sfdr_db": "model figure: SFDR of the held samples",
+        "tone_short_mhz": f"model figure: the near-Nyquist tone of a {SHORT_RECORD}-sample record, as in the transistor record of make sfdr",
+        "sfdr_short_db": f"model figure: SFDR of its {SHORT_RECORD} held samples, same amplitude",
         "transistor_ts_ns": "transistors: worse polarity of the step deck",
         "ts_error_pct": "model against transistors, 0.1% settling",
     }
@@ -366,10 +371,11 @@ def main():
         folder / "decks", environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], temp_c, vdd,
         arguments.jobs)
     prediction = model.predict(parameters)
+    short = model.predict(parameters, record=SHORT_RECORD)
     write_step(folder, parameters, prediction, holds, t, v)
     write_spectrum(folder, prediction.spectrum_dbfs)
 
-    lines, notes = report(parameters, prediction, holds, vn_hold_bench_uv, gain_10hz_db)
+    lines, notes = report(parameters, prediction, short, holds, vn_hold_bench_uv, gain_10hz_db)
     for line in lines:
         name = line.split(" =")[0]
         if name in notes:

@@ -223,6 +223,7 @@ def test_constant_switch_tracks_with_the_rc_lag():
 
 def test_coherent_bin_is_odd_and_prime_to_the_record():
     assert model.coherent_bin(1024, 0.4995) == 511
+    assert model.coherent_bin(64, 0.4995) == 31
     assert math.gcd(model.coherent_bin(1000, 0.5), 1000) == 1
 
 
