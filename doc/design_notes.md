@@ -319,3 +319,55 @@ moved by more than 5 mV.
 The transistor step jumps by 0.15 V within the first 0.5 ns of hold (charge sharing as the flip
 switches close) and slopes at 788 V/us there, while it slews at 58 V/us from 2 to 16 ns. The slew
 rate is therefore read between 20% and 60% of the final value.
+
+# Model at every corner
+
+The first model held at tt (4.6%) and missed by 11.6 to 23.5% at the other corners, always fast.
+The transistors overshoot a 1.0 V step by 24 mV at tt, 43 mV at ff_hot and 11 mV at ss_hot, and
+at ss_cold they leave a tail of 1 to 2 mV that decays with about 6 ns, while the two-pole model
+overshoots by 0 to 17 mV and has no tail. Two things were missing, and the model now has both.
+Its figures per attempt (extracted core, each corner's own decks):
+
+| Attempt | Model | tt (%) | ss_cold (%) | ss_hot (%) | ff_hot (%) |
+|---|---|---|---|---|---|
+| 0 | two-pole loop from crossover and margin (runs/model at c95c591 and 7423ef6) | 4.56 | 11.62 | 23.54 | 12.53 |
+| 1 | the loop_dm curve fitted whole, no slew recovery | 1.15 | 14.75 | 4.27 | 13.88 |
+| 2 | the loop_dm curve fitted whole, with the recovery from model_slew (e43ad4c) | 0.24 | 5.63 | 2.80 | 2.65 |
+
+Attempt 2 is `signoff sim signoff/portage_hold.toml model --corner CORNER` at commit e43ad4c.
+Attempt 1 is a hand run of portage_hold.model on the decks of the same circuits with the recovery
+set to zero.
+
+## The loop is not two poles near its crossover
+
+A 0.1 V step at ss_hot, small enough that the model never slews, overshoots by 0.63% in the
+transistors and by 0.08% in the two-pole model, and decays with 4 to 6 ns after it. The 1 kHz to
+10 GHz loop gain of loop_dm predicts the same step (0.67% at 17 ns, inverse transform of
+1/(1 + L)), so the cause is in the small-signal loop. Below the crossover |L| f is 2.2% higher
+than the two-pole fit allows at ss_hot, and falls over 10 to 40 MHz as a pole-zero pair near
+25 MHz would make it; at ss_cold the phase lags more than the magnitude falls, as extra delay
+does. At ss_hot a loop at ±1.0 V of held output (a hand copy of model_hold with a Tian probe at
+each level) has the same crossover and margin within 1 MHz and 0.8 deg, so the output level is
+not the cause.
+
+The model now takes w_t as |L| f from 1/150 to 1/15 of the crossover and fits the rest of the loop,
+L s / w_t, by eight lags at poles from 0.3 to 30 times the crossover, weighted by |L|/|1 + L|^2.
+The fit is within 2.9 to 4.5% of loop_dm from 1/40 to 10 times the crossover at every corner, and
+the model refuses one beyond 10%.
+
+## The first stage goes on slewing after its input returns
+
+Near the end of the slew the transistor output keeps its full slope down to an error of 0.07 to
+0.17 V, where the model left slew at slew / w_t, 0.16 to 0.21 V. While the stage slews, the pair
+puts its whole tail into one fold node, which rises by 0.5 to 0.8 V (foldn from 0.47 to 1.21 V at
+tt) and cuts off that side's cascode, so o1 is driven at the full current whatever the input.
+The stage leaves slew only when the fold node has been pulled back. The model_slew deck holds the
+summing-node swing of a 1.0 V step on the fold stage alone, with o1 held at vo1ref, for 18 ns and
+returns it to zero in 0.2 ns. The stage goes on delivering its slewing current for 1.05 to 1.40 ns
+(charge after the return over the slewing current). The model stores the demand beyond the slew
+rate, up to slew * recovery, and slews on until the shortfall of the demand has drained it.
+
+At ss_cold the model now overshoots by 20.5 mV where the transistors overshoot by 5.5 mV, while the
+later tail and the settling time agree (5.6%), so the deck overstates the stored charge there.
+The held o1 and the fixed input of the deck differ from the closed loop, where o1 rises by 0.1 V
+and the summing node ramps back.
