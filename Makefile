@@ -19,7 +19,7 @@ BENCHES := step loop_dm loop_cm noise offset
 DATASHEET_RUNS ?= build/datasheet
 CONDITIONS = $(PYTHON) -m portage_hold.conditions --corner $(CORNER) --temp '$(TEMP)' --vdd '$(VDD)'
 
-.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract model record datasheet
+.PHONY: deps size bench conditions test switch step-mismatch diagram layout extract model sfdr record datasheet
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -38,6 +38,14 @@ model: layout
 	set -e; conditions="$$($(CONDITIONS))"; status=0; \
 	signoff sim $(CONFIG) model $$conditions --out build/model || status=$$?; \
 	$(PYTHON) scripts/record_model.py build/model runs/model --command "make model CORNER=$(CORNER)$(if $(TEMP), TEMP=$(TEMP))$(if $(VDD), VDD=$(VDD))"; \
+	exit $$status
+
+# A 64-sample record through the transistors at tt beside the model's SFDR of the same record,
+# recorded in runs/sfdr/ whatever signoff sim says, with its status kept.
+sfdr: layout
+	set -e; status=0; \
+	signoff sim $(CONFIG) sfdr_record model --corner tt --out build/sfdr || status=$$?; \
+	$(PYTHON) scripts/record_sfdr.py build/sfdr runs/sfdr --command "make sfdr"; \
 	exit $$status
 
 test: deps layout

@@ -9,7 +9,7 @@ from portage_hold.settling import PHASE, crossing
 
 COUNTED = 64  # samples of the record
 WARM_UP = 8  # holds before them
-DRIFT = 0.2e-3  # largest change of the output common mode from one warm-up hold to the next
+OPPOSITE = 1e-5  # largest |s_k + s_(k+half)| of the first counted samples, share of the amplitude
 EDGE = 0.99  # share of the phi2 level that marks the end of a hold
 
 
@@ -27,27 +27,31 @@ def hold_ends(t, phase):
     return ends[ends > t[0]]
 
 
-def held_samples(t, phase, outp, outn, counted=COUNTED, warm_up=WARM_UP, drift=DRIFT):
-    """Differential output at the end of the last `counted` holds, after `warm_up` holds in which
-    the output common mode moves by at most `drift` from one hold to the next."""
+def held_samples(t, phase, outp, outn, counted=COUNTED, warm_up=WARM_UP, opposite=OPPOSITE):
+    """Differential output at the end of the last `counted` holds, `warm_up` holds after the start.
+
+    The tone's bin is odd, so in steady state a sample and the one half a record later are
+    opposite. The first `warm_up` counted samples must be so within `opposite` of the amplitude,
+    which shows the record starts in steady state (and bounds its even-order distortion).
+    """
     t = np.asarray(t, float)
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise RecordError("time is not an increasing vector")
     ends = hold_ends(t, phase)
     if ends.size < counted + warm_up:
         raise RecordError(f"the run holds {ends.size} samples, and {warm_up} of warm-up and {counted} counted are needed")
-    ends = ends[-(counted + warm_up):]
-    outp, outn = np.asarray(outp, float), np.asarray(outn, float)
-    differential = np.interp(ends, t, outp - outn)
-    common = np.interp(ends, t, 0.5 * (outp + outn))
-    if not np.all(np.isfinite(differential)) or not np.all(np.isfinite(common)):
+    ends = ends[-counted:]
+    samples = np.interp(ends, t, np.asarray(outp, float) - np.asarray(outn, float))
+    if not np.all(np.isfinite(samples)):
         raise RecordError("the output is not finite where a sample is read")
 
-    steps = np.abs(np.diff(common[:warm_up + 1]))
-    if steps.max() > drift:
-        raise RecordError(f"the output common mode still moves by {steps.max() * 1e3:.3g} mV from one hold to the next "
-                          f"in the warm-up, more than {drift * 1e3:.3g} mV")
-    return differential[warm_up:], ends[warm_up:]
+    half = counted // 2
+    amplitude = np.max(np.abs(samples))
+    worst = np.max(np.abs(samples[:warm_up] + samples[half:half + warm_up]))
+    if worst > opposite * amplitude:
+        raise RecordError(f"the first samples differ from the opposite of those half a record later by up to "
+                          f"{worst * 1e6:.3g} uV, more than {opposite:g} of the amplitude, so the record is not in steady state")
+    return samples, ends
 
 
 def record_sfdr(samples, tone_bin):

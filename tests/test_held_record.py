@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases" / "sfdr"
 TONE_BIN = 31
 
 
-def clocked(values, common=None, period=100e-9, garbage=0.3):
+def clocked(values, period=100e-9, garbage=0.3):
     """phi2 and outputs of a run that starts in an empty hold and whose hold k ends at (k + 1.49)
     periods holding values[k]. During track the output sits at `garbage`, so a sample read on the
     wrong edge is wrong."""
@@ -26,9 +26,7 @@ def clocked(values, common=None, period=100e-9, garbage=0.3):
     index = np.floor(t / period).astype(int) - 1
     holding = (index >= 0) & (index < count) & (phase_in_period < 0.492)
     differential = np.where(holding, np.asarray(values)[np.clip(index, 0, count - 1)], garbage)
-    common = np.full(count, 0.9) if common is None else np.asarray(common)
-    cm = np.where(holding, common[np.clip(index, 0, count - 1)], 0.9)
-    return t, phi2, cm + differential / 2, cm - differential / 2
+    return t, phi2, 0.9 + differential / 2, 0.9 - differential / 2
 
 
 def tone(count, amplitude=0.5, spurs=()):
@@ -57,10 +55,12 @@ def test_short_record_fails():
         held_record.held_samples(t, phi2, outp, outn)
 
 
-def test_drifting_warm_up_fails():
-    common = 0.9 + np.concatenate([np.linspace(0, 5e-3, 9), np.full(63, 5e-3)])
-    t, phi2, outp, outn = clocked(tone(72), common=common)
-    with pytest.raises(RecordError, match="still moves"):
+def test_record_still_settling_fails():
+    values = tone(72)
+    t, phi2, outp, outn = clocked(values)
+    assert held_record.held_samples(t, phi2, outp, outn)[0].size == 64
+    t, phi2, outp, outn = clocked(values + 1e-3 * np.exp(-np.arange(72) / 5))
+    with pytest.raises(RecordError, match="not in steady state"):
         held_record.held_samples(t, phi2, outp, outn)
 
 
