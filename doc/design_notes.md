@@ -371,3 +371,14 @@ At ss_cold the model now overshoots by 20.5 mV where the transistors overshoot b
 later tail and the settling time agree (5.6%), so the deck overstates the stored charge there.
 The held o1 and the fixed input of the deck differ from the closed loop, where o1 rises by 0.1 V
 and the summing node ramps back.
+
+## SFDR of the transistors against the model
+
+The model's SFDR had only been compared with itself. `make sfdr` at commit 3650589 (extracted
+core, tt, reltol 1e-5) runs 64 coherent samples of a 4.84 MHz tone at 0.999 V differential through
+the transistors and reads each held sample where phi2 starts to fall: 106.3 dB, with the folded
+third harmonic (bin 29) as the largest spur. The model gives 106.8 dB for the same tone, amplitude
+and record (runs/sfdr/tt.txt), so the two agree within 0.5 dB and the model needs no further term
+for it. The first samples of the record and those half a record later are opposite within 2.1 uV
+(the check allows 10 uV), while a record that starts at the first period misses by 11.5 uV, so
+the eight warm-up periods are needed and enough.
