@@ -382,3 +382,9 @@ and record (runs/sfdr/tt.txt), so the two agree within 0.5 dB and the model need
 for it. The first samples of the record and those half a record later are opposite within 2.1 uV
 (the check allows 10 uV), while a record that starts at the first period misses by 11.5 uV, so
 the eight warm-up periods are needed and enough.
+
+The model's own SFDR at ss_cold and ss_hot fell from 104.8 and 101.8 dB to 89.3 and 90.1 dB
+(runs/model at 7a222ef), because what the fitted loop leaves of a full-scale step at the read
+instant now depends on the level. That residue is larger in the model than in the transistors
+(150 against 68 uV at ss_cold, 55 against -15 uV at ss_hot, 49 ns after a 1.0 V step), so the
+model's SFDR is likely low at the slow corners. The transistor record has been run at tt only.
