@@ -24,9 +24,9 @@ def record(out, runs, command, name=None, note=None):
 
     rows, notes = [], {}
     for line in log.read_text().splitlines():
-        note = NOTE.match(line)
-        if note:
-            notes[note.group(1)] = note.group(2)
+        described = NOTE.match(line)
+        if described:
+            notes[described.group(1)] = described.group(2)
             continue
         figure = FIGURE.match(line)
         if figure:

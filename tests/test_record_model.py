@@ -58,3 +58,10 @@ def test_unfinished_model_run_fails(tmp_path):
     out = model_run(tmp_path / "out", "ts_ns = 29.13\n")
     with pytest.raises(ValueError, match="has no ts_error_pct"):
         record_model.record(out, tmp_path / "runs", "make model CORNER=tt")
+
+
+def test_note_is_kept_in_the_header(tmp_path):
+    path, _ = record_model.record(model_run(tmp_path / "out"), tmp_path / "runs", "make model CORNER=tt",
+                                  name="fault", note="a fault applied to a copy")
+    assert path.name == "fault.txt"
+    assert path.read_text().splitlines()[2] == "# a fault applied to a copy"
