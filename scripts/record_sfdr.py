@@ -70,6 +70,10 @@ def record(out, runs, command, corner="tt"):
         f"difference_db = {transistor['sfdr_db'] - model['sfdr_short_db']:.3g}  # transistors less model",
     ]
     path = Path(runs) / f"{corner}.txt"
+
+    # A rerun with the same figures keeps the record that it repeats, first line and all
+    if path.is_file() and path.read_text().splitlines()[1:] == lines[1:]:
+        return path
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -286,9 +286,10 @@ crossover and phase margin that loop_dm measures. The records of `make model` in
 | ss_hot | 28.63 | 37.45 | 23.5 | 101.8 | 216.9 |
 | ff_hot | 29.29 | 33.48 | 12.5 | 104.4 | 241.4 |
 
-The specification compares the two at tt only, where the model is within 4.6%. At the other
-corners the transistors ring more after slewing than a two-pole loop with the small-signal margin
-does. At ff_hot the transistor step overshoots by 4% and dips to 0.9984 V, outside the band,
+These are the figures of the first model, with the two-pole loop. The specification compares the
+two at tt only, where that model was within 4.6%. At the other corners the transistors ring more
+after slewing than a two-pole loop with the small-signal margin does, which the model now takes
+in (see "Model at every corner" below, where the error is 0.2 to 5.6% at every corner). At ff_hot the transistor step overshoots by 4% and dips to 0.9984 V, outside the band,
 where the model overshoots by 1.5% and dips to 0.9990 V. The slow corners have the widest gap
 because slewing takes the largest share of the step there.
 
@@ -562,3 +563,22 @@ The model's own SFDR at ss_cold and ss_hot fell from 104.8 and 101.8 dB to 89.3 
 instant now depends on the level. That residue is larger in the model than in the transistors
 (150 against 68 uV at ss_cold, 55 against -15 uV at ss_hot, 49 ns after a 1.0 V step), so the
 model's SFDR is likely low at the slow corners. The transistor record has been run at tt only.
+
+# Commands on a fresh clone
+
+## Benches that needed a layout they did not build
+
+`make bench` and `make bench CORNER=ss TEMP=-40` stopped at once on a fresh clone, because
+`signoff/portage_hold.toml` names build/gds/th_fc_stage.gds and only `make layout` wrote it. Every
+benchless row was then "not measured". Every target that simulates now depends on `layout`, and
+on `deps` for its Python packages, so each runs on a fresh clone by itself. The layout takes half
+a second, so rebuilding it each time costs nothing.
+
+## A rerun of the model dirtied the tree
+
+`make model` rewrote the first line of its record (the commit and the date) even when every
+figure was the same, so a rerun on the same design left the tree dirty and the next datasheet was
+stamped so. The record scripts of the model, the SFDR record and the mismatch runs now compare
+everything below the first line with the record in the tree and leave it as it is when they
+agree. The same script had also lost its `--note` line, because the loop over the log reused the
+argument's name.
