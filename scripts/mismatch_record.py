@@ -212,11 +212,12 @@ def main(argv=None):
 
     build = offset_record if arguments.bench == "offset" else step_record
     lines, cells = build(arguments.out, arguments.corner, arguments.samples)
-    write(arguments.record, arguments.command, arguments.revision, arguments.corner, arguments.samples, lines, cells)
+    written = write(arguments.record, arguments.command, arguments.revision, arguments.corner, arguments.samples,
+                    lines, cells)
     for line in lines:
         if not line.startswith(("seed ", "no mismatch")):
             print(line)
-    print(f"recorded {arguments.record}")
+    print(f"recorded {arguments.record}" if written else f"{arguments.record} already holds these figures, and is left as it is")
     return 0
 
 

@@ -73,10 +73,10 @@ def record(out, runs, command, corner="tt"):
 
     # A rerun with the same figures keeps the record that it repeats, first line and all
     if path.is_file() and path.read_text().splitlines()[1:] == lines[1:]:
-        return path
+        return path, False
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
-    return path
+    return path, True
 
 
 def main():
@@ -85,7 +85,8 @@ def main():
     parser.add_argument("runs", help="folder of the records")
     parser.add_argument("--command", required=True, help="the command to name in the record")
     arguments = parser.parse_args()
-    print(f"recorded {record(arguments.out, arguments.runs, arguments.command)}")
+    path, written = record(arguments.out, arguments.runs, arguments.command)
+    print(f"recorded {path}" if written else f"{path} already holds these figures, and is left as it is")
 
 
 if __name__ == "__main__":

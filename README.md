@@ -11,7 +11,7 @@ common-mode loop closes around each stage.
 
 ## Results
 
-Every figure below comes from the `signoff run` of every configuration at commit e13fe0c
+Every figure below comes from the `signoff run` of every configuration at commit 192bc49
 (`make test`, recorded by `make record` in `runs/record/`), the same records that
 `doc/datasheet.md` is generated from. The rows of `signoff/portage_hold.toml` simulate the
 extracted OTA core (th_fc_stage and th_out_stage, Magic, capacitance only) with the bias, CMFB and
@@ -31,11 +31,13 @@ bench named in the last column printed the figure. Rows still missed stand in `s
 | Output noise, sampled and hold, rms (uV) | at most 200 | 193.7 | | | | extracted core | noise |
 | Power at 10 MS/s (mW) | at most 1.8 | 1.70 | | | | extracted core | power |
 | Start-up, output common mode within 20 mV (us) | at most 3 | 1.80 | 1.70 | 1.80 | 1.60 | extracted core | startup |
-| Model 0.1 % settling against the transistors (%) | at most 10 | 4.56 | | | | model, extracted core | model |
+| Model 0.1 % settling against the transistors (%) | at most 10 | 0.24 | | | | model, extracted core | model |
+| Model 0.1 % settling against the transistors, every corner (%) | at most 10 | 0.24 | 5.63 | 2.80 | 2.65 | model, extracted core | model |
 | SFDR of the held output near Nyquist, stretch (dB) | at least 66 | 106.5 | | | | model, extracted core | model |
 | Output common mode where the sample is read (mV) | at most 30 | 1.5 | 12.9 | 4.2 | 1.6 | extracted core | step |
 | Common-mode kick, ringing (%) | at most 8.8 | 0.008 | 0.004 | 0.004 | 0.009 | extracted core | loop_cm |
-| Common-mode kick, decay against the crossover | at most 2 | 1.22 | 1.25 | 1.18 | 1.32 | extracted core | loop_cm |
+| Common-mode kick, decay against the crossover | at most 2 | 1.22 | 1.25 | 1.18 | 1.33 | extracted core | loop_cm |
+| Common-mode return ratios at 1 kHz, loops 1 and 2 (dB) | at least 6 | 17.5, 20.4 | 16.0, 18.2 | 18.2, 21.5 | 13.7, 15.2 | extracted core | loop_cm |
 | Input switch R spread, 0.31 to 1.31 V (Ohm) | at most 50 | 5.96 | | | | schematic | switch |
 | Largest bootstrap device voltage (V) | at most 1.95 | 1.89 | 1.84 | 1.75 | 2.08 (missed) | schematic | switch |
 | Tail V_SD above V_dsat (mV) | at least 50 | 140 | 118 | 141 | 112 | schematic | margins |
@@ -59,15 +61,29 @@ The noise row is judged on the .noise estimate of the noise bench, which puts th
 (`runs/model/tt.txt`). The kit's .noise reads an lvt switch's kT/C about 19% low in power, so the
 margin of the noise row is within the spread of the two estimates, as `signoff/pending` says.
 
-The model figures at the four corners are in `runs/model/` (`make model`). At tt the model settles
-in 29.13 ns against 30.52 ns from the transistors. At the other corners it is 11.6 to 23.5% faster,
-because the transistors ring more after slewing than the fitted two-pole loop
-(`doc/design_notes.md`).
+The model figures at the four corners are in `runs/model/` (`make model`, commit 7a222ef, the
+same circuits and benches). The model settles in 30.60, 36.17, 38.50 and 34.37 ns at tt, ss_cold,
+ss_hot and ff_hot, against 30.52, 34.24, 37.45 and 33.48 ns from the transistors. For a 4.84 MHz
+tone of 0.999 V in 64 coherent samples at tt the transistors give an SFDR of 106.3 dB and the
+model 106.8 dB (`make sfdr`, `runs/sfdr/tt.txt`, commit 3650589, extracted core). The largest spur
+of the transistors is the folded third harmonic. The model's own SFDR is 89.3 and 90.1 dB at
+ss_cold and ss_hot, where no transistor record has been run.
+
+The rows judge the offset on the 30 fixed seeds that the specification names (1.37 mV). 100 fixed
+seeds of the same bench give 1.51 mV at tt, with a 95% interval of 1.33 to 1.75 mV for the sigma
+(`make offset-mismatch`, `runs/offset_mismatch_tt.log`, commit 2ede5e2, extracted core), which
+`signoff/pending` lists. Under 30 fixed seeds on the extracted core every seed settles within
+36.85 ns at ss_cold and 38.25 ns at ss_hot, and holds the output common mode within 22.95 and
+12.32 mV (`make step-mismatch-extracted`, `runs/step_mismatch_extracted_ss_cold.log` at commit
+2ede5e2 and `runs/step_mismatch_extracted_ss_hot.log` at commit 5a3e3ec). With each input 0.5 V
+from VDD/2 the summing plates dip to -0.61, -0.82, -0.67 and -0.75 V during start-up at tt,
+ss_cold, ss_hot and ff_hot (`benches/startup_full.spice`, `runs/startup_full.log`, extracted
+core). No row judges that dip yet, and `signoff/pending` lists it.
 
 Outside CI the crossings of the specification's ranges meet every row but the bootstrap device
 voltage at 1.98 V (`runs/crossings.md`, commit 7a2c2e0). On the schematic the step under 30
-mismatch seeds settles within 36.2 ns at ss_hot, the slowest corner (`runs/step_mismatch_ss_hot.log`,
-commit 6e06e1c). The runs at tt and ss_cold (28.1 and 33.0 ns, `runs/step_mismatch_tt.log` and
+mismatch seeds settles within 36.2 ns at ss_hot (`runs/step_mismatch_ss_hot.log`, commit 6e06e1c).
+The schematic runs at tt and ss_cold (28.1 and 33.0 ns, `runs/step_mismatch_tt.log` and
 `runs/step_mismatch_ss_cold.log`) are from commit 9a5f3be, before the noise design point, and have
 not been repeated.
 
@@ -78,26 +94,40 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
     make bench    # step, loop_dm, loop_cm, noise and offset at tt
     make test     # the Python tests, then signoff run on every configuration in signoff/
 
-`CORNER` takes a corner (`ss_cold`) or a process (`ss`), which picks its corner nearest to `TEMP`;
-`TEMP` and `VDD` change the corner's conditions, so `make bench CORNER=ss TEMP=-40` runs the
-benches at ss_cold. Like `signoff sim`, `make bench` exits non-zero while a row that it prints is
-missed at that corner. The noise row belongs to tt, and at other corners it is judged as well. `.ci/run` installs the Python packages of `requirements.txt` (and make or
-ngspice if missing) and runs `make test`. Other targets:
+Every target that simulates installs the Python packages of `requirements.txt` and draws the
+layout first, so each runs on a fresh clone by itself. `CORNER` takes a corner (`ss_cold`) or a
+process (`ss`), which picks its corner nearest to `TEMP`, and `TEMP` and `VDD` change the corner's
+conditions, so `make bench CORNER=ss TEMP=-40` runs the benches at ss_cold. `JOBS` (default 4)
+sets the cores of the `signoff sim` runs. `.ci/run` installs make and ngspice if they are
+missing and runs `make test`.
 
-| Target | What it does |
-|---|---|
-| `make size TS=30n ESS=0.05 PM=75` | solves the settling model and writes the sizes into the tagged lines of `spice/` |
-| `make switch` | the switch bench at tt and ss_cold |
-| `make step-mismatch CORNER=tt` | the step under 30 fixed mismatch seeds, printing settling and o1p - o1n at the end of track |
-| `make diagram` | redraws `doc/block_diagram.png` |
-| `make layout` | draws the OTA core into `build/gds/` |
-| `make extract` | DRC, extraction and LVS of the two drawn cells through signoff, then the step on the extracted core at `CORNER` |
-| `make model CORNER=ff` | fits and runs the model at the corner (extracted core), prints its figures and records them in `runs/model/CORNER.txt` |
-| `make record` | copies `spec/values.csv` and `spec/table.md` of the finished `signoff run` of every configuration into `runs/record/NAME/`, with a `record.toml` naming the commit, the date and the verdict |
-| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from `runs/record/`, `runs/model/` and its own `signoff sim` runs in `DATASHEET_RUNS` (default `build/datasheet`), on `JOBS` cores |
+Like `signoff sim`, `make bench` exits non-zero when a row that it prints is missed at that
+corner. Every row gates this way, the rows listed in `signoff/pending` among them, except the two
+stretch rows (settling_30ns and sfdr), which are printed as missed and gate nothing. A row that
+the specification states at tt alone (noise, offset) is judged at the other corners as well.
 
-`make model` records its run even when a row misses at that corner, and then exits non-zero like
-`make bench` (model_agreement, a tt row, misses at ss_hot, where the model is 23.5% fast).
+The times below were taken on a fresh clone with an empty HOME, on 8 cores with nothing else
+running, at commit 5018a3e, one target after the other (JOBS=4).
+
+| Target | What it does | Time |
+|---|---|---|
+| `make bench` | step, loop_dm, loop_cm, noise and offset (30 seeds) at `CORNER`, on the extracted core | 2.5 min at tt, 2.7 min at ss_cold |
+| `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` | 8.5 min (timed in the work tree at commit 1b4e4d1) |
+| `make size TS=30n ESS=0.05 PM=75` | solves the settling model, writes the sizes into the tagged lines of `spice/`, and prints the offset estimate part by part (pair, loads, sinks, degeneration resistors, common-mode shares) at the OTA input and the output | 2 s |
+| `make layout extract` | draws the OTA core into `build/gds/`, runs DRC in KLayout, extraction in Magic and LVS in netgen on both drawn cells through signoff, then the step on the extracted core at `CORNER` | 1 min |
+| `make model CORNER=ff` | fits and runs the model at the corner (extracted core), prints its figures and records them in `runs/model/CORNER.txt`; a rerun with the same figures leaves the record as it is | 2 min |
+| `make sfdr` | the 64-sample transistor record at tt and the model's SFDR of the same record, recorded in `runs/sfdr/tt.txt` | 5 min |
+| `make switch` | the switch bench at tt and ss_cold | 21 s |
+| `make offset-mismatch` | the offset bench under 100 fixed seeds at `CORNER` (default tt) on the extracted core, printing the sigma with its 95% interval and recording each seed in `runs/offset_mismatch_CORNER.log` | 5 min |
+| `make step-mismatch-extracted CORNER=ss_cold` | the step under 30 fixed seeds on the extracted core, printing the worst settling, hold error and output common mode of each polarity and recording each seed in `runs/step_mismatch_extracted_CORNER.log` | 6.5 min at ss_hot |
+| `make step-mismatch CORNER=tt` | the step under 30 fixed seeds on the schematic, printing settling and o1p - o1n at the end of track | 3 min at tt |
+| `make diagram` | redraws `doc/block_diagram.png` | a few seconds |
+| `make record` | copies `spec/values.csv` and `spec/table.md` of the finished `signoff run` of every configuration into `runs/record/NAME/`, with a `record.toml` naming the commit, the date and the verdict | a few seconds |
+| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from `runs/record/`, `runs/model/` and its own `signoff sim` runs in `DATASHEET_RUNS` (default `build/datasheet`), on `JOBS` cores | 3.5 min |
+
+`make model`, `make sfdr` and the two mismatch targets record their run even when a row misses,
+and then exit non-zero like `make bench` (`make offset-mismatch` does so today, since 100 seeds give 1.51 mV). A record that would repeat the figures of the one in
+the tree is left as it is, so a rerun on the same design leaves `git status` clean.
 
 `python3 -m portage_hold.corners build/signoff/NAME/spec/values.csv signoff/NAME.toml` prints the
 worst corner and figure of every row of a finished run, by the direction of each row's limit.
@@ -109,21 +139,39 @@ with the name of whichever is missing before it simulates anything.
 
 `portage_hold/model.py` is the behavioural model of the track-and-hold. In hold, the first stage
 integrates the loop error at w_t with its rate held within the slew rate, and the output follows
-through the second pole p2, toward the held value that the OTA gain curve A(v) allows
-(v + v_id(v)/beta = v_sampled, with v_id the integral of dv/A). In track, each plate follows the
-100 Ohm source through the input switch's R(v) onto 1 pF, so the held samples of a sine carry the
-switch's distortion. Noise is the hold-mode density integrated plus 2kT/(beta Cs), and the offset
-is the sigma of a short fixed-seed loop.
+it through the rest of the measured loop toward the held value that the OTA gain curve A(v) allows
+(v + v_id(v)/beta = v_sampled, with v_id the integral of dv/A). The rest of the loop is a sum of
+eight lags fitted to the loop gain of loop_dm. While the first stage slews, the demand beyond the
+slew rate is stored, up to the slew rate times the stage's recovery time, and the stage slews on
+until the shortfall of the demand has drained it, as its fold node does. In track, each plate
+follows the 100 Ohm source through the input switch's R(v) onto 1 pF, so the held samples of a
+sine carry the switch's distortion. Noise is the hold-mode density integrated plus 2kT/(beta Cs),
+and the offset is the sigma of a short fixed-seed loop.
 
-The `model` bench of `signoff/portage_hold.toml` (`portage_hold/model_bench.py`) fits it at one
-corner from decks that it runs itself on the same netlists as the other benches: w_t and p2 from
-the crossover and margin of loop_dm, beta from loop_dm over the OTA gain at 1 kHz, the slew rate
-from 20% to 60% of the transistor step, the gain curve over +/-1.0 V and the hold noise density
-from `benches/model_hold.spice`, R(v) about VDD/2 from the switch bench, and the offset sigma from
-seeds 1 to 8 of the offset deck. It runs the transistor step as well, and prints
-`ts_error_pct`, the model's 0.1% settling time against the transistors', and `sfdr_db` for a
-4.99 MHz tone of 0.999 V in 1024 coherent samples. Each printed figure says whether it is a model
-parameter, a model figure or the transistors'.
+The `model` bench of `signoff/portage_hold.toml` (`portage_hold/model_bench.py`) fits the model
+at one corner from decks that it runs itself on the same netlists as the other benches:
+- w_t as |L| f from 1/150 to 1/15 of the crossover, and the lags from the whole loop_dm curve (the
+  bench refuses a fit more than 10% off between 1/40 and 10 times the crossover),
+- beta from loop_dm over the OTA gain at 1 kHz, and the slew rate from 20% to 60% of the
+  transistor step,
+- the recovery time from `benches/model_slew.spice`, the fold stage alone with its input held at a
+  1.0 V step's summing-node swing and then returned to zero,
+- the gain curve over +/-1.0 V and the hold noise density from `benches/model_hold.spice`,
+- R(v) about VDD/2 from the switch bench, and the offset sigma from seeds 1 to 8 of the offset
+  deck.
+
+It runs the transistor step as well, and prints `ts_error_pct`, the model's 0.1% settling time
+against the transistors', `sfdr_db` for a 4.99 MHz tone of 0.999 V in 1024 coherent samples, and
+`sfdr_short_db` for the 4.84 MHz tone of a 64-sample record. Each printed figure says whether it
+is a model parameter, a model figure or the transistors'. The rows model_agreement (tt, the
+specification's) and model_agreement_corners (every corner, own) hold `ts_error_pct` to 10%.
+
+`make sfdr` runs the same 64-sample record through the transistors at tt
+(`benches/sfdr_record.spice`, the step bench's fixture with eight warm-up periods, reltol 1e-5),
+reads each held sample where phi2 starts to fall, as the next stage would, and writes both SFDRs
+to `runs/sfdr/tt.txt`. The post refuses a record whose early samples are not the opposites of
+those half a record later within 10 uV, so a record taken before the steady state prints no
+figure.
 
 ## Sign-off
 
@@ -184,9 +232,10 @@ so the extracted Miller capacitance reads about 4.6% higher.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the OTA and the top level |
 | `layout/` | the layout script of the OTA core |
-| `benches/` | ngspice decks, their shared hold fixture and start, and the step bench's settling extractor |
-| `portage_hold/` | sizing flow, settling model, gm/ID tables reader, settling extractor, corner resolver, behavioural model and its bench, worst-corner picker, run records |
+| `benches/` | ngspice decks, their shared hold fixture and start, and the post scripts of the step, loop_cm, startup_full and sfdr_record benches |
+| `portage_hold/` | sizing flow, settling model, gm/ID tables reader, settling extractor, kick, start-up and held-record measurements, corner resolver, behavioural model and its bench, worst-corner picker, run records |
 | `data/gmid/` | gm/ID tables generated by `scripts/gmid_sweep.py` |
 | `doc/` | datasheet (generated), design notes, design review, block diagram, layout picture |
-| `runs/` | recorded hand runs, the crossings, the step under mismatch, the model runs (`runs/model/`) and the records of the sign-off runs (`runs/record/`) |
+| `runs/` | recorded hand runs, the crossings, the offset and the step under mismatch, the full-scale start-up, the model runs (`runs/model/`), the SFDR record (`runs/sfdr/`) and the records of the sign-off runs (`runs/record/`) |
+| `scripts/` | the datasheet, the records of the model, SFDR and mismatch runs, the schematic step under mismatch, the gm/ID sweep and the pictures |
 | `tests/faults/` | planted faults that the sign-off runs apply to a copy |
