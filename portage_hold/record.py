@@ -74,6 +74,33 @@ def tree_state(root=ROOT):
     return commit, bool(changes)
 
 
+def uncommitted_changes(left_out, root=ROOT):
+    """Whether a tracked file differs from HEAD, leaving out the folder of the records being written."""
+    place, top = Path(left_out).resolve(), Path(root).resolve()
+    scope = [f":(exclude){place.relative_to(top).as_posix()}"] if place.is_relative_to(top) else []
+    return bool(_git("status", "--porcelain", "--untracked-files=no", "--", ".", *scope, root=root))
+
+
+# HAND-RUN RECORDS
+
+def keep_or_write(path, lines):
+    """Write a record's lines, unless the record in the tree repeats every line but the first.
+
+    The first line names the command, the commit and the date, so a rerun with the same figures
+    keeps the record that it repeats and leaves the tree clean. Returns whether it wrote.
+    """
+    path = Path(path)
+    if path.is_file() and path.read_text().splitlines()[1:] == list(lines[1:]):
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return True
+
+
+def kept_or_written(path, written):
+    return f"recorded {path}" if written else f"{path} already holds these figures, and is left as it is"
+
+
 # FINISHED RUN
 
 def verdict_line(report):

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from portage_hold.held_record import COUNTED, WARM_UP  # noqa: E402
+from portage_hold.record import keep_or_write, kept_or_written, uncommitted_changes  # noqa: E402
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 RELTOL = re.compile(r"^# \d+ held samples read where phi2 starts to fall, bin (\d+), reltol (\S+)$")
@@ -50,11 +51,7 @@ def record(out, runs, command, corner="tt"):
         raise ValueError(f"the transistor tone {transistor['tone_mhz']} MHz is not the model's {model['tone_short_mhz']} MHz")
 
     # The records themselves are left out, so that a rerun does not mark itself.
-    top = Path(git("rev-parse", "--show-toplevel")).resolve()
-    place = Path(runs).resolve()
-    left_out = [f":(exclude){place.relative_to(top).as_posix()}"] if place.is_relative_to(top) else []
-    changed = git("-C", str(top), "status", "--porcelain", "--untracked-files=no", "--", ".", *left_out)
-    dirty = " with uncommitted changes" if changed else ""
+    dirty = " with uncommitted changes" if uncommitted_changes(runs) else ""
     netlist = (model_log.parent / "cells.spice").read_text().splitlines()
     cells = [line[2:] for line in netlist if line.startswith("* th_")]
     lines = [
@@ -70,13 +67,7 @@ def record(out, runs, command, corner="tt"):
         f"difference_db = {transistor['sfdr_db'] - model['sfdr_short_db']:.3g}  # transistors less model",
     ]
     path = Path(runs) / f"{corner}.txt"
-
-    # A rerun with the same figures keeps the record that it repeats, first line and all
-    if path.is_file() and path.read_text().splitlines()[1:] == lines[1:]:
-        return path, False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path, True
+    return path, keep_or_write(path, lines)
 
 
 def main():
@@ -86,7 +77,7 @@ def main():
     parser.add_argument("--command", required=True, help="the command to name in the record")
     arguments = parser.parse_args()
     path, written = record(arguments.out, arguments.runs, arguments.command)
-    print(f"recorded {path}" if written else f"{path} already holds these figures, and is left as it is")
+    print(kept_or_written(path, written))
 
 
 if __name__ == "__main__":
