@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -43,7 +44,7 @@ def main():
         return
 
     for node, kick in kicks.items():
-        tail = f"{1e9 * kick.tail_tau:.4g} ns" if kick.tail_tau == kick.tail_tau else "not reached"
+        tail = f"{1e9 * kick.tail_tau:.4g} ns" if not math.isnan(kick.tail_tau) else "not reached"
         print(f"# kick into {node}: peak {1e3 * kick.peak:.4g} mV {1e9 * kick.peak_time:.3g} ns after the onset, "
               f"decay {1e9 * kick.tau:.4g} ns, {kick.ring_pct:.3g}% past the rest level, "
               f"tail from 2% to 0.2% of the peak {tail}")

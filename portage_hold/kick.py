@@ -80,7 +80,7 @@ def measure_kick(time, rest, kicked, crossover_hz):
 
     if crossover_hz is None:
         raise KickRefused("the loop kicked has no crossover, so its decay has nothing to be compared with")
-    return Kick(peak, float(time[index] - onset), tau, ring_pct + 0.0, 2 * math.pi * crossover_hz * tau, tail_tau)
+    return Kick(peak, float(time[index] - onset), tau, ring_pct, 2 * math.pi * crossover_hz * tau, tail_tau)
 
 
 def _last_fall(time, shape, level):
