@@ -7,7 +7,7 @@ DRAWN := signoff/th_fc_stage.toml signoff/th_out_stage.toml
 # Sizing targets
 TS ?= 30n
 ESS ?= 0.05
-PM ?= 75
+PM ?= 70
 
 # Bench conditions: CORNER is a corner (ss_cold) or a process (ss), which takes its corner
 # nearest to TEMP; TEMP and VDD default to the corner's own

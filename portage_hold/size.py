@@ -18,7 +18,11 @@ MILLER_CAP = 3e-12
 LOAD_CAP = 1e-12
 OUTPUT_WIRE_CAP = 0.1e-12
 O1_WIRE_CAP = 50e-15
-PM_SPREAD = (6.0, 2.0)         # deg below and above the design margin that the corners reach
+# PM is the least margin over the corners. In the two-pole model the corners reach 6 deg below the
+# typical margin (ff_hot, 6.8 deg below tt on the extracted core) and 2 deg above it, so the typical
+# target is PM + 6 and n is the worst over PM to PM + 8. ss_cold measures 8 deg above tt, but its
+# w_t is higher there, and it is not the slowest corner.
+PM_SPREAD = (6.0, 2.0)         # deg below and above the typical margin that the corners reach
 PAIR_AREA = 90.0               # um2 per device
 PAIR_AREA_RANGE = (80.0, 100.0)
 RC_WIDTH = 1.41
@@ -388,19 +392,25 @@ def mim_side(capacitance):
 
 # SIZING
 
-def worst_coefficient(error, pm_deg):
-    margins = [pm_deg - PM_SPREAD[0] + step * 0.25
+def typical_margin(least_deg):
+    """Typical-corner target of the two-pole model whose corners keep at least least_deg."""
+    return least_deg + PM_SPREAD[0]
+
+
+def worst_coefficient(error, least_deg):
+    margins = [least_deg + step * 0.25
                for step in range(int(round((PM_SPREAD[0] + PM_SPREAD[1]) / 0.25)) + 1)]
     return max(settling_model.coefficient(error, pm_deg=margin) for margin in margins)
 
 
 def size(ts, error, pm_deg, tables):
+    """pm_deg is the least phase margin over the corners."""
     n = worst_coefficient(error, pm_deg)
     mos = {"pfet_01v8": tables["pfet_01v8"], "nfet_01v8": tables["nfet_01v8"]}
 
     beta, cin, gbw, gm1, id1 = first_stage(n, ts, mos["pfet_01v8"])
     wt = beta * gbw
-    p2 = settling_model.pole_ratio(pm_deg) * wt
+    p2 = settling_model.pole_ratio(typical_margin(pm_deg)) * wt
     c2 = LOAD_CAP + OUTPUT_WIRE_CAP + SAMPLE_CAP * (1.0 - beta)
     driver = KEYS["drv"]
     gm2, c1 = second_stage(p2, c2, mos[driver.device].point(driver.length, driver.gm_id))
@@ -595,12 +605,15 @@ def engineering(value, unit):
 
 def report(design):
     rows = [
-        ("n", f"{design.n:.4g}", f"ESS {design.error * 100:g} %, PM {design.pm_deg:g} deg"),
+        ("n", f"{design.n:.4g}", f"ESS {design.error * 100:g} %, worst over PM {design.pm_deg:g} to "
+                                     f"{design.pm_deg + sum(PM_SPREAD):g} deg"),
         ("beta", f"{design.beta:.4g}", f"Cin {engineering(design.cin, 'F')}"),
         ("GBW", f"{design.gbw:.4g} rad/s", f"{design.gbw / 2 / math.pi / 1e6:.4g} MHz, "
                                           f"t_s {engineering(design.ts, 's')}"),
         ("w_t", f"{design.wt:.4g} rad/s", "beta GBW"),
-        ("p2", f"{design.p2:.4g} rad/s", f"{design.p2 / design.wt:.4g} w_t"),
+        ("p2", f"{design.p2:.4g} rad/s", f"{design.p2 / design.wt:.4g} w_t, "
+                                        f"{typical_margin(design.pm_deg):g} deg at tt, PM {design.pm_deg:g} deg "
+                                        f"the least over the corners"),
         ("gm1", engineering(design.gm1, "S"), "GBW Cc"),
         ("I_D1", engineering(design.id1, "A"), f"tail {engineering(2 * design.id1, 'A')}"),
         ("gm2", engineering(design.gm2, "S"), "per side"),

@@ -53,12 +53,12 @@ XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 * is vbn1ref, the level that loop 1 needs on vcmfb1, so mirror errors of the stage cancel. The kit
 * scales each corner's threshold shift with a device's total width, so the replica is a quarter
 * and not a single finger, which would add several mV at ss and ff.
-XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=28.95 nf=3 ad=8.395 as=8.395 pd=59.64 ps=59.64 $ size:tail/24x3  an eighth of the tail, a quarter of one side
-XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.61 W=37.04 nf=2 ad=10.74 as=10.74 pd=75.24 ps=75.24 $ size:pair/8x2  sets the tail replica's V_SD
-XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=57.99 nf=3 ad=16.82 as=16.82 pd=117.7 ps=117.7 $ size:pload/12x3
-XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.13 nf=1 ad=6.128 as=6.128 pd=42.84 ps=42.84 $ size:pcasc/4x1
-XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.24 nf=1 ad=2.1 as=2.1 pd=15.06 ps=15.06 $ size:ncasc/4x1  holds rfold at the fold level
-XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=20.73 nf=3 ad=6.012 as=6.012 pd=43.2 ps=43.2 $ size:sink*0.69/12x3
+XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=29.22 nf=3 ad=8.474 as=8.474 pd=60.18 ps=60.18 $ size:tail/24x3  an eighth of the tail, a quarter of one side
+XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.61 W=37.38 nf=2 ad=10.84 as=10.84 pd=75.92 ps=75.92 $ size:pair/8x2  sets the tail replica's V_SD
+XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=58.53 nf=3 ad=16.97 as=16.97 pd=118.8 ps=118.8 $ size:pload/12x3
+XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.33 nf=1 ad=6.186 as=6.186 pd=43.24 ps=43.24 $ size:pcasc/4x1
+XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.31 nf=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ size:ncasc/4x1  holds rfold at the fold level
+XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=20.91 nf=3 ad=6.064 as=6.064 pd=43.56 ps=43.56 $ size:sink*0.69/12x3
 XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ one of the four units of the common-mode share, diode through XMrnc
 XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=16.33 $ a quarter-width XRdegp, four times its resistance
 
@@ -71,10 +71,10 @@ XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=16.33 $ a quarter-width XRde
 * which keeps it saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the
 * factor that offsets its higher V_SD and its feed's lower V_DS at tt.
 XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=42.12 nf=4 ad=12.21 as=12.21 pd=86.56 ps=86.56 $ size:tail@40.8u  a quarter of one side of the output stage, one driver finger
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.1 nf=1 ad=2.059 as=2.059 pd=14.78 ps=14.78 $ size:drv*1.03/4x1  one driver finger
-XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.1 nf=1 ad=2.059 as=2.059 pd=14.78 ps=14.78 $ size:drv*1.03/4x1  a second driver finger, feeds the source replica
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.79 nf=1 ad=2.259 as=2.259 pd=16.16 ps=16.16 $ size:drv*1.03/4x1  one driver finger
+XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.79 nf=1 ad=2.259 as=2.259 pd=16.16 ps=16.16 $ size:drv*1.03/4x1  a second driver finger, feeds the source replica
 XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=10.53 nf=2 ad=3.054 as=3.054 pd=22.22 ps=22.22 $ size:ncasc@40.8u
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.32 nf=1 ad=2.123 as=2.123 pd=15.22 ps=15.22 $ size:psrc*0.9/4x1  one source finger
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8.03 nf=1 ad=2.329 as=2.329 pd=16.64 ps=16.64 $ size:psrc*0.9/4x1  one source finger
 
 * DECOUPLING
 XCdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF on every reference

@@ -13,12 +13,12 @@ sys.path.insert(0, str(ROOT))
 from portage_hold import gmid, settling_model, size  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "size"
-DESIGN_POINT = ["--ts", "30n", "--ess", "0.05", "--pm", "75"]
+DESIGN_POINT = ["--ts", "30n", "--ess", "0.05", "--pm", "70"]
 
 
 @pytest.fixture(scope="module")
 def design():
-    return size.size(30e-9, 0.05e-2, 75.0, gmid.load_tables())
+    return size.size(30e-9, 0.05e-2, 70.0, gmid.load_tables())
 
 
 def table_copy(directory):
@@ -79,7 +79,8 @@ def test_design_point_places_p2_with_c1(design):
     assert design.c1 > size.O1_WIRE_CAP
     assert design.gm2 * size.MILLER_CAP / (
         design.c1 * design.c2 + size.MILLER_CAP * (design.c1 + design.c2)) == pytest.approx(design.p2, rel=1e-6)
-    assert settling_model.phase_margin(design.p2 / design.wt) == pytest.approx(75.0, abs=1e-6)
+    # PM 70 is the least margin over the corners, so the typical target is 6 deg above it.
+    assert settling_model.phase_margin(design.p2 / design.wt) == pytest.approx(76.0, abs=1e-6)
 
 
 # GM/ID TABLES
@@ -188,10 +189,12 @@ def test_missing_netlist(tmp_path, capsys):
 
 
 def test_design_coefficient_is_worst_over_corner_margins():
-    # The corners move the margin from 69 to 77 degrees around the 75 degree design point.
-    worst = size.worst_coefficient(0.0005, 75.0)
-    assert worst == pytest.approx(5.515, rel=0.005)
-    assert worst >= settling_model.coefficient(0.0005, pm_deg=75.0)
+    # The corners keep at least 70 deg and reach 78, and n is the worst between.
+    worst = size.worst_coefficient(0.0005, 70.0)
+    assert worst == pytest.approx(5.606, rel=0.005)
+    assert worst >= settling_model.coefficient(0.0005, pm_deg=76.0)
+    assert worst >= settling_model.coefficient(0.0005, pm_deg=70.0)
+    assert worst >= settling_model.coefficient(0.0005, pm_deg=78.0)
 
 
 def test_design_targets_leave_the_netlists_unchanged(tmp_path, capsys):

@@ -113,7 +113,7 @@ running, at commit 5018a3e, one target after the other (JOBS=4).
 |---|---|---|
 | `make bench` | step, loop_dm, loop_cm, noise and offset (30 seeds) at `CORNER`, on the extracted core | 2.5 min at tt, 2.7 min at ss_cold |
 | `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` | 8.5 min (timed in the work tree at commit 1b4e4d1) |
-| `make size TS=30n ESS=0.05 PM=75` | solves the settling model, writes the sizes into the tagged lines of `spice/`, and prints the offset estimate part by part (pair, loads, sinks, degeneration resistors, common-mode shares) at the OTA input and the output | 2 s |
+| `make size TS=30n ESS=0.05 PM=70` | solves the settling model for PM as the least margin over the corners (76 deg at tt in the two-pole model), writes the sizes into the tagged lines of `spice/`, and prints the offset estimate part by part (pair, loads, sinks, degeneration resistors, common-mode shares) at the OTA input and the output | 2 s |
 | `make layout extract` | draws the OTA core into `build/gds/`, runs DRC in KLayout, extraction in Magic and LVS in netgen on both drawn cells through signoff, then the step on the extracted core at `CORNER` | 1 min |
 | `make model CORNER=ff` | fits and runs the model at the corner (extracted core), prints its figures and records them in `runs/model/CORNER.txt`; a rerun with the same figures leaves the record as it is | 2 min |
 | `make sfdr` | the 64-sample transistor record at tt and the model's SFDR of the same record, recorded in `runs/sfdr/tt.txt` | 5 min |
