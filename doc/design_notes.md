@@ -582,3 +582,47 @@ stamped so. The record scripts of the model, the SFDR record and the mismatch ru
 everything below the first line with the record in the tree and leave it as it is when they
 agree. The same script had also lost its `--note` line, because the loop over the log reused the
 argument's name.
+
+# Design point and settling
+
+## PM as the least margin over the corners
+
+`make size TS=30n ESS=0.05 PM=70` used to take PM as the typical margin of the two-pole model. At
+70 deg there the extracted core keeps about 60 deg at ff_hot, with nothing to spare for the
+wiring of the drawn core, so the committed design was sized at PM=75 and the command that the
+specification names had never been run. PM is now the least margin over the corners. In the
+two-pole model the corners reach 6 deg below the typical margin and 2 above it, so the sizing
+aims at 76 deg at tt and takes n as the worst over 70 to 78 deg. The netlists are exactly what the
+command writes, and tests/test_size.py runs it on a copy of spice/ and finds nothing to change.
+
+The new point has an output stage of 179 uA a side (163 uA before) and a nulling resistor of
+688 Ohm (756 Ohm). On the extracted core the differential margin is 69.7 deg at tt and 63.2 deg at
+ff_hot (71.3 and 64.5 deg before), because the lower Rc gives less phase lead than the higher p2
+adds. So the two-pole model sits about 6 deg above the measured tt margin, and the least measured
+margin is about 7 deg below the model's 70 (`signoff sim signoff/portage_hold.toml loop_dm --corner
+ff_hot,tt` at commit 00d8b37).
+
+## Settling against 30 ns
+
+The worst corner is ss_hot. We split each hold at the last instant that the OTA's differential
+input is more than 0.2 V, which is where the pair (V_eff 0.15 V) leaves full steering. Before it the
+fold slews, with each side's current near I_D1 (about 100 uA at ss_hot) into the 3 pF Miller
+capacitor, and the class-A sources are not the limit (about 185 uA on the rising side, where about
+140 uA is needed). After it the loop settles linearly, and the 0.8% overshoot left by the slewing
+decays with about 5 ns. The split comes from a copy of benches/step.spice that saves the summing
+and output nodes, run by `signoff sim signoff/portage_hold.toml step --corner CORNER` on the
+extracted core. Attempts 2 to 4 were made on scratch copies and are not in the tree.
+
+| Attempt | Change | ss_hot ts (ns), slewing + linear | Other corners (ns) | Cost |
+|---|---|---|---|---|
+| 1 | PM=70 design point (commit 00d8b37) | 36.9, 15.6 + 21.2 | | 1.713 mW at tt |
+| 2 | both stages 15% more gm (sized at TS 26 ns), degeneration resistors scaled to keep 0.12 V | 32.3, 14.2 + 18.0 | tt 31.5, ff_hot 31.2, ss_cold 30.7 | 1.859 mW; 59.2 deg at ff_hot, below the 60 deg row |
+| 3 | both stages 30% more gm (TS 23 ns) | 43.1, 16.0 + 26.9 | | rings with 10% overshoot at ss_hot, p2 does not follow w_t |
+| 4 | attempt 2 with the nulling resistors 1.25 times longer (735 Ohm) | 33.4, 13.6 + 19.7 | tt 27.3, ss_cold 30.2, ff_hot 29.6 | 1.857 mW; 65.0 deg at ff_hot, 72.9 at tt; noise 195.0 uV at tt (.noise) |
+
+More current shortens both parts. Beyond about 15% the non-dominant poles of the fold and the
+sampler, which do not move with gm2, take the margin, and a longer nulling resistor buys it back
+at the cost of the resistor's noise. Attempt 4 is the closest to the stretch row, with ss_hot
+3.4 ns over, but it needs 0.15 mW more than the design has today and raises the noise, which
+has no room (see the noise section). The design stays at attempt 1, and the stretch row is
+printed unmet.
