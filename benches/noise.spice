@@ -25,6 +25,12 @@ let vn_uv = 1e6 * sqrt($sampled_sq + $hold_sq)
 echo "vn_sampled_uv = $&vn_sampled_uv"
 echo "vn_hold_uv = $&vn_hold_uv"
 echo "vn_uv = $&vn_uv"
+let vn_sampled_phys_uv = 1e6 * sqrt($sampled_phys_sq)
+let vn_phys_uv = 1e6 * sqrt($sampled_phys_sq + $hold_sq)
+echo "# sampling capacitance $cs_ff fF a side, Cs/(Cs + Cp) $beta_cap"
+echo "cp_ff = $cp_ff"
+echo "vn_sampled_phys_uv = $&vn_sampled_phys_uv"
+echo "vn_phys_uv = $&vn_phys_uv"
 
 * HOLD DENSITY FOR THE DATASHEET
 * .noise leaves its spectrum in the plot made just before its integrated one, hold_plot.

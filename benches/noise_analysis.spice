@@ -20,6 +20,13 @@ Ecsn csn 0 xsam.topn sumn 1
 Eheldp heldp csp 0 chgp 1
 Eheldn heldn csn 0 chgn 1
 
+* SUMMING-NODE CAPACITANCE
+* A differential test current into the summing nodes reads their capacitance at the track
+* operating point, where vcmi and the equalizing switch are virtual grounds.
+Icsump 0 sump DC 0 AC 0
+Icsumn sumn 0 DC 0 AC 0
+Btemp kelvin 0 V = temper + 273.15
+
 .control
 * HOLD
 alter vsrcp ac = 1
@@ -48,6 +55,7 @@ foreach node sump sumn o1p o1n vcmfb1 vcmfb2 yp yn
   let worst = max(worst, abs(v($node) - tran1.v($node)[tran1.track_end]))
 end
 let track_op_error_mv = 1000 * worst
+set kelvin = $&v(kelvin)
 let track_guide_current_na = 1e9 * max(abs(lgd1p#branch), abs(lgd1n#branch))
 echo "# track .op against the end of the clocked track $&track_op_error_mv mV, guide current $&track_guide_current_na nA"
 if track_op_error_mv > 5 or track_guide_current_na > 1000
@@ -67,4 +75,24 @@ let across_cs_sq = onoise_total^2
 set across_cs_sq = $&across_cs_sq
 let vn_across_cs_uv = 1e6 * sqrt($across_cs_sq)
 echo "# across the sampling capacitors alone $&vn_across_cs_uv uV"
+
+* PHYSICAL SAMPLED CHARGE
+* The kit's lvt switches read low in .noise, so the sampled charge is also taken as the
+* equipartition figure 2kT(Cs + Cp)/Cs^2 of the summing nodes. At 10 MHz the switch and source
+* resistances are far below the reactance, and the reading is within 0.02% of that at 1 MHz.
+alter vsrcp ac = 0
+alter @icsump[acmag] = 1
+alter @icsumn[acmag] = 1
+ac lin 1 10meg 10meg
+let sum_ff = 1e15 * imag(2 / (v(sump) - v(sumn))) / (2 * pi * 10e6)
+let cs_p = @c.xsam.xcp1.c1[capacitance] + @c.xsam.xcp2.c1[capacitance]
+let cs_n = @c.xsam.xcn1.c1[capacitance] + @c.xsam.xcn2.c1[capacitance]
+let cs_ff = 1e15 * (cs_p + cs_n) / 2
+let cp_ff = sum_ff - cs_ff
+let sampled_phys_sq = 2 * boltz * $kelvin * sum_ff * 1e-15 / (cs_ff * 1e-15)^2
+set sampled_phys_sq = $&sampled_phys_sq
+set cp_ff = $&cp_ff
+set cs_ff = $&cs_ff
+let beta_cap = cs_ff / sum_ff
+set beta_cap = $&beta_cap
 .endc
