@@ -49,10 +49,10 @@ XMg1n phi2gi phi2 gmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 XMg2n gmid phi1db vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter nfet
 XMg1p phi2gi phi2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of two parallel pull-ups
 XMg2p phi2gi phi1db vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of two parallel pull-ups
-XMgn phi2g phi2gi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ drives the flip nfets and wire, about 140 fF
-XMgp phi2g phi2gi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ twice the nfet for even edges
-XMgbn phi2gb phi2g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ drives the wide flip pfets and wire, about 400 fF
-XMgbp phi2gb phi2g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ twice the nfet for even edges
+XMgn phi2g phi2gi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ doubled with the flip nfets, keeps their edge
+XMgp phi2g phi2gi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ twice the nfet for even edges
+XMgbn phi2gb phi2g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ doubled with the flip pfets, keeps their edge
+XMgbp phi2gb phi2g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ twice the nfet for even edges
 
 * WIRE LOADS
 * Each conditioned phase also clocks eight CMFB switches and the o1 reset switches in the OTA.
@@ -102,8 +102,8 @@ XMn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 
 * FLIP SWITCH
 .subckt th_sampler_flip a b on onb vdd vss
-XMn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ carries the low half of the output range; twice the reset switch, which takes 7% off the hold noise power
-XMp a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ carries the high half, about 170 Ohm at the tt peak near 1.1 V
+XMn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ carries the low half of the output range; four times the reset switch, because its channel and junctions on the output lower the hold noise
+XMp a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28 $ carries the high half, doubled with the nfet
 .ends th_sampler_flip
 
 * OUTPUT RESET SWITCH
