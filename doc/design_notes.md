@@ -171,8 +171,10 @@ holds, with and without it.
 The noise row was missed with 224.5 uV at tt on the schematic and 221.4 uV on the extracted core.
 The design point below gives 195.9 uV on the schematic and 193.7 uV on the extracted core
 (`signoff sim signoff/portage_hold.toml noise --corner tt`, with and without `--schematic`).
-The kit's .noise reads an lvt switch's kT/C about 19% low in power. With the sampled part at
-109 uV instead of the 100.9 uV printed, the extracted core would give 198 uV.
+The kit's .noise reads an lvt switch's kT/C about 19% low in power, so the bench also prints the
+total with the sampled charge from equipartition, which gave 199.5 uV at that point. The flip
+switches were then doubled again, for 189.7 uV and 195.5 uV (see "Sampled charge from
+equipartition" and "Flip switches doubled again" below).
 Figures by device come from a copy of benches/noise_parts.spice that prints each device's part,
 run by `signoff sim` at tt on the schematic. Every attempt is recorded in runs/noise_attempts.md.
 
@@ -260,6 +262,70 @@ ss_hot and ff_hot (81 and 75 mV). The drawn blocks end SIGNOFF PASS (`signoff ru
 signoff/th_fc_stage.toml`, gm1 1.25 mS worst, and `signoff run signoff/th_out_stage.toml`, Miller
 capacitance 3.55 pF worst). The stretch row of 30 ns settling is now missed at every corner, and
 the settling row keeps 2.6 ns at ss_hot.
+
+## Sampled charge from equipartition
+
+The locked row takes the sampled part from .noise, which reads low through the lvt summing
+switches. benches/noise.spice therefore also prints the total with the sampled part taken as
+2kT(Cs + Cp)/Cs^2 (vn_phys_uv), and the own row noise_equipartition holds it to 200 uV at tt. Cp is
+read at the track operating point by a differential test current into the summing nodes at
+10 MHz, where vcmi and the equalizing switch are virtual grounds, less Cs, which is the kit's
+value of the four MIM units. The reading at 1 MHz is within 0.02% of it.
+
+| Figure at tt, extracted core | Value |
+|---|---|
+| Cs a side | 999.8 fF |
+| Cp a side (cp_ff) | 504.7 fF (480.0 fF on the schematic) |
+| Sampled part from .noise (vn_sampled_uv) | 101.1 uV |
+| Sampled part from 2kT(Cs + Cp)/Cs^2 (vn_sampled_phys_uv) | 111.7 uV |
+
+Most of Cp is the pair's gate (cgg of 433 fF at the track point on the schematic). We checked it
+once against the hold loop. In hold, v(sump, sumn) over v(topp, topn) is 0.665 from 1 to 10 MHz,
+the same as Cs/(Cs + Cp) in track. The model's beta of 0.620 is a ratio of the gains of two
+benches at 1 kHz, where the dominant pole moves it, so it does not measure Cp.
+
+To show that the row can fail, a scratch copy of th_sampler.spice with 400 fF of wire on each
+summing node (390 fF more) was run. It gave Cp = 894.7 fF and vn_phys_uv = 212.5 uV, and
+noise_equipartition missed. vn_uv read 196.1 uV and met its row, because the .noise readout leaves
+the wire's charge out.
+
+## Flip switches doubled again
+
+The flip switches went to 32 um (nfet) and 96 um (pfet), with the phi2g and phi2gb buffers doubled
+to keep their edges. The flip part itself stayed at 27.0 uV. The output-stage part fell from 126.5
+to 120.4 uV on the schematic, because the wider switches put more channel and junction capacitance
+on the outputs in hold. The cost is 1.5 deg of margin at ff_hot (63.2 to 61.7 deg), while
+settling at ss_hot stayed at 37.3 ns and power reads 1.724 mW at tt. The output common-mode
+error at tt fell to 0.7 mV, which signoff took for a figure printed in the wrong unit, so the step
+bench now lists out_cm_error_mv in as_printed.
+
+| Figure, extracted core | Limit | Before | Flip switches doubled |
+|---|---|---|---|
+| vn_uv at tt (uV) | at most 200 | 193.8 | 189.7 |
+| vn_phys_uv at tt (uV) | at most 200 | 199.5 | 195.5 |
+| vn_hold_uv at tt (uV) | | 165.3 | 160.5 |
+| Phase margin, differential, ff_hot (deg) | at least 60 | 63.2 | 61.7 |
+| Settling at ss_hot (ns) | at most 40 | 37.4 | 37.3 |
+
+The other figures of the doubled switches are in runs/noise_attempts.md (attempt 14).
+
+## Where 190 uV stands
+
+vn_uv is now under 190 uV, and vn_phys_uv is 5.5 uV above it. With the sampled part at 111.7 uV,
+vn_phys_uv reaches 190 uV only with the hold part at 153.7 uV, 4% below the present 160.5 uV in
+amplitude. We found no step within the sampler, the CMFB and the output stage that gives it and
+keeps the rows:
+- More output capacitance lowers the output-stage part, but settling at ss_hot and the margin at
+  ff_hot are nearly spent.
+- The drivers' drain noise in the kit is 1.9 to 2.0 gm (4kT units) from gm/ID 6.5 to 15.7, and
+  falls to 1.7 gm only at gm/ID 18.9 (a lone nfet_01v8, L 0.5 um, W 20 um, V_DS 0.9 V, .noise at
+  tt), where the drivers would be about five times wider. The size.py constants were therefore
+  left as they are.
+- Larger sampling capacitors lower both the sampled part and the first stage's share (attempt 15,
+  1.2 pF a side, 186.9 uV), but they leave 0.2 deg of margin at ff_hot, and the converter samples
+  on 1 pF.
+- Cp is the pair's gate, and the first-stage noise is the pair, sinks, loads and shares, both in
+  th_fc_stage.spice.
 
 ## Start-up excursion of the summing plates deepened
 

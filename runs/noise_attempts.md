@@ -39,3 +39,22 @@ the output-stage part. The unchanged design gives 224.5 uV (127.9, 149.2), with 
 | 13 | 12 with the shares back on vss and the sink resistor at 714 Ohm | 195.9 (106.9, 126.5) | kick ratio 1.32 at ff_hot; the design point |
 
 PM and settling in the outcomes are schematic figures of loop_dm and step from the same copies.
+
+## Attempts on commit 00d8b37
+
+Runs of benches/noise.spice through `signoff sim signoff/portage_hold.toml noise --corner tt` on
+the extracted core, each on a copy of spice/ changed as the line says. Both figures are given:
+vn_uv (sampled part from .noise) and vn_phys_uv (sampled part from 2kT(Cs + Cp)/Cs^2), with
+vn_hold_uv in brackets. The unchanged design gives 193.8 and 199.5 uV (165.3), with Cp = 504.7 fF
+and a sampled part of 101.1 uV from .noise against 111.7 uV from 2kT(Cs + Cp)/Cs^2.
+
+| Attempt | Change | vn_uv | vn_phys_uv | Outcome |
+|---|---|---|---|---|
+| 14 | flip switches twice as wide (nfet 32 um, pfet 96 um), phi2g and phi2gb buffers doubled | 189.7 (160.5) | 195.5 | output stage from 126.5 to 120.4 uV on the schematic, the flip part stays at 27.0 uV; phase margin 61.7 deg at ff_hot (63.2 before), settling 37.3 ns at ss_hot; kept |
+| 15 | 14 with the sampling capacitors at 1.2 pF a side (four 0.6 pF units), readout on 1.2 pF | 182.3 (158.5) | 186.9 | both figures under 190 uV, but the phase margin falls to 60.2 deg at ff_hot, and 1 pF a side is the converter's sampling capacitor; not kept |
+
+Attempt 14 on the schematic gives 191.5 and 197.2 uV, with 106.0 uV from the first stage and
+120.4 uV from the output stage (benches/noise_parts.spice). Its other checks, on the extracted
+core: loop_dm 68.5 deg at tt, step 34.9 ns at ss_cold, loop_cm at tt and ff_hot (least margin
+81.8 deg, kick decay 1.33, return ratio 13.6 dB), power 1.724 mW at tt, step 30.4 ns at tt,
+start-up 1.80 us at tt, and the switch bench at tt (bootstrap 1.893 V, input spread 6.0 Ohm).
