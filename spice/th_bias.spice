@@ -48,19 +48,19 @@ XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in t
 XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 
 * LOOP 1 REFRESH LEVEL
-* A quarter of a first-stage half, as whole fingers of each current-setting device, with the same
+* An eighth of a first-stage half, as whole fingers of each current-setting device, with the same
 * gate levels and its cascodes placing every drain where the stage has it. The share replica's gate
 * is vbn1ref, the level that loop 1 needs on vcmfb1, so mirror errors of the stage cancel. The kit
-* scales each corner's threshold shift with a device's total width, so the replica is a quarter
+* scales each corner's threshold shift with a device's total width, so the replica is an eighth
 * and not a single finger, which would add several mV at ss and ff.
-XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=29.22 nf=3 ad=8.474 as=8.474 pd=60.18 ps=60.18 $ size:tail/24x3  an eighth of the tail, a quarter of one side
-XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.61 W=37.38 nf=2 ad=10.84 as=10.84 pd=75.92 ps=75.92 $ size:pair/8x2  sets the tail replica's V_SD
-XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=58.53 nf=3 ad=16.97 as=16.97 pd=118.8 ps=118.8 $ size:pload/12x3
-XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.33 nf=1 ad=6.186 as=6.186 pd=43.24 ps=43.24 $ size:pcasc/4x1
-XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.31 nf=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ size:ncasc/4x1  holds rfold at the fold level
-XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=20.91 nf=3 ad=6.064 as=6.064 pd=43.56 ps=43.56 $ size:sink*0.69/12x3
-XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.13 nf=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ one of the four units of the common-mode share, diode through XMrnc
-XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=16.33 $ a quarter-width XRdegp, four times its resistance
+XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=14.61 nf=1 ad=4.237 as=4.237 pd=29.8 ps=29.8 $ size:tail/16x1  a sixteenth of the tail, an eighth of one side
+XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.61 W=18.69 nf=1 ad=5.42 as=5.42 pd=37.96 ps=37.96 $ size:pair/8x1  sets the tail replica's V_SD
+XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=29.26 nf=2 ad=8.485 as=8.485 pd=59.68 ps=59.68 $ size:pload/16x2
+XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10.66 nf=1 ad=3.091 as=3.091 pd=21.9 ps=21.9 $ size:pcasc/8x1
+XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.31 nf=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
+XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=12.74 nf=2 ad=3.695 as=3.695 pd=26.64 ps=26.64 $ size:sink*0.84/16x2
+XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71 $ one of the eight units of the common-mode share, diode through XMrnc
+XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=33.91 $ an eighth-width XRdegp, eight times its resistance with the heads counted
 
 * LOOP 2 REFRESH LEVELS
 * vo1ref is the V_GS of one driver finger at its share of the stage current. vbp2ref is the V_SG of
