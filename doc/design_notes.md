@@ -462,6 +462,71 @@ it is 1.49 to 1.51 mV, which is what 100 seeds give. The shares are the second p
 because they carry twice their planned fraction. The earlier estimate of 0.27 mV for them cannot
 be had from the kit's slope at either current.
 
+## Offset over 100 seeds after the fold changes
+
+Three changes take back the parts of the fold other than the pair:
+
+- XRdegp and XRdegn are W 16, L 33.84 (714 Ohm as before), which halves the head and body
+  mismatch of W 8.
+- The main sinks are sink*0.84 (W 101.92, 16 fingers) in place of sink*0.69, so they carry about
+  181 uA and leave the common-mode shares about 8% of the sink current at the tt hold in place of
+  16%. The loads are unchanged, because they set the slew of the fold in both directions.
+- Each share is eight 1.065 um units a side, the same gate area as four 2.13 um units, so the
+  loop-1 replica can be one unit.
+
+A first try cut the share current through the loads instead (pload*0.8). It left the shares
+near 8% as well, but the settling at ss_hot rose to 39.4 ns (37.45 ns before) against the
+40 ns row,
+so the sinks carry the change.
+
+At the hold operating point (`signoff sim signoff/portage_hold_devices.toml margins --corner
+tt,ss_cold,ss_hot,ff_hot`, schematic, currents read from the same decks) each side's shares carry
+14.7, 11.5, 22.5 and 15.5 uA at tt, ss_cold, ss_hot and ff_hot, against 30.7, 24.8, 37.9 and
+33.9 uA before, and their gm falls by 3.5 to 4.0 dB. `make size` now prints the budget with the
+shares at 0.08 of the sink: 0.901 mV at the input in place of 0.919 mV, with the shares at
+0.165 mV, the loads 0.123 mV, the sinks 0.108 mV and the resistors 0.078 mV.
+
+`make offset-mismatch JOBS=2` (100 fixed seeds at tt, extracted th_fc_stage and th_out_stage with
+schematic th_bias, th_sampler and th_cmfb, commit 0d9250d) gives 1.401 mV with a mean of
+-0.22 mV and a 95% interval of 1.23 to 1.63 mV (runs/offset_mismatch_tt.log). Seeds 1 to 30 of
+the same run give 1.527 mV, seeds 31 to 60 give 1.168 mV and seeds 61 to 90 give 1.467 mV. Adding
+share units changes the order of the mismatch draws, so every seed is a new draw of the whole
+circuit. The best estimate of the sigma is now below the limit, while the 30 seeds of the locked
+row read above it on this draw. The row's own bench (`signoff sim signoff/portage_hold.toml
+offset --corner tt`) was not rerun, and its figure here is taken from seeds 1 to 30 above.
+
+## Loop-1 replica at an eighth of one side
+
+The replica in th_bias is now an eighth of a first-stage half and draws about 24 uA in place of
+48 uA. The stage's tail has 16 fingers, its sinks and loads 16, and the replica takes one tail
+finger, one pair finger, two load and two sink fingers, one share unit and an eighth-width
+XRrdeg (W 2, L 33.91, eight times 714 Ohm with the heads counted). Every copy stays in the model
+bin of its stage device. The NMOS cascode replica stays a quarter (7.31 um), because an eighth
+(3.65 um) falls in another bin and only the fold level depends on it. At the hold operating point
+above, vbn1ref lies within 0.3 to 3.0 mV of vcmfb1 at the four corners.
+
+## Figures after the fold changes
+
+All on the extracted core unless named, commit 0d9250d.
+
+| Figure | Command | Corners | Result | Limit |
+|---|---|---|---|---|
+| Return ratio at 1 kHz, loop 1 (dB) | `signoff sim signoff/portage_hold.toml loop_cm --corner ff_hot,ss_cold -j 2` | ff_hot, ss_cold | 10.50 (ff_hot), 12.71 (ss_cold) | at least 6 |
+| Kick decay against the crossover | same | ff_hot, ss_cold | 1.499 at worst (ff_hot) | at most 2 |
+| Kick ringing (%) | same | ff_hot, ss_cold | 0 | at most 8.8 |
+| Common-mode phase margin (deg) | same | ff_hot, ss_cold | 76.0 at worst | at least 60 |
+| Settling (ns) | `signoff sim signoff/portage_hold.toml step --corner tt,ss_cold,ss_hot,ff_hot -j 2` | all four | 30.03, 33.52, 36.66, 33.47 | at most 40 |
+| Output common mode (mV) | same | all four | 1.98, 15.37, 5.46, 2.36 | at most 30 |
+| Differential phase margin (deg) | `signoff sim signoff/portage_hold.toml loop_dm --corner ff_hot` | ff_hot | 63.25 (64.5 before) | at least 60 |
+| Noise (uV) | `signoff sim signoff/portage_hold.toml noise --corner tt` | tt | 194.25 | at most 200 |
+| First-stage saturation margin (mV) | `signoff sim signoff/portage_hold_devices.toml margins --corner tt,ss_cold,ss_hot,ff_hot -j 2`, schematic | all four | 68.6 at worst (ff_hot), load at ss_cold 69.8 | at least 50 |
+| Tail margin (mV) | same | all four | 115.2 at worst (ff_hot) | at least 50 |
+
+`signoff run signoff/th_fc_stage.toml` passes with no DRC error and an LVS match (26237 um2).
+The noise did not fall with the share gm, since the wider sinks add about as much as the shares
+take back. Not run: loop_cm at tt and ss_hot, loop_dm at tt, ss_cold and ss_hot, dcgain,
+startup, power and the model.
+
 ## Step under mismatch on the extracted core
 
 `make step-mismatch-extracted` runs the step under 30 fixed seeds (about 800 s a corner on two
