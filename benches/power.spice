@@ -31,10 +31,17 @@ Xdut vdd 0 ibias phi1 phi2 vinp vinn voutp voutn th_top
 XCloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
+* BIAS ALONE
+* A second th_bias on its own supply and reference gives the bias current by itself, since th_top
+* has no pin for it. Its outputs are open, as the ones inside th_top draw no DC current.
+Vddbias vddbias 0 {vdd}
+Ibiasalone vddbias ibiasalone 10u
+Xbiasalone vddbias 0 ibiasalone bvbp bvbpc bvbn bvbnc bvcmi bvcmo bvo1ref bvbp2ref bvbn1ref th_bias
+
 .include $ROOT/benches/top_start.spice
 
 .control
-save v(vdd) i(vdd)
+save v(vdd) i(vdd) i(vddbias)
 tran 20p 600n 0 50p
 
 * FIVE PERIODS AFTER ONE WARM-UP
@@ -45,6 +52,12 @@ let idd_ua = idd_avg*1e6
 let p_mw = idd_avg*vdd_avg*1e3
 echo "idd_ua = $&idd_ua"
 echo "p_mw = $&p_mw"
+
+* BIAS CURRENT, REFERENCE INCLUDED
+let bias_current = -i(vddbias)
+meas tran bias_avg avg bias_current from=100n to=600n
+let bias_ua = bias_avg*1e6
+echo "bias_ua = $&bias_ua"
 rusage time
 .endc
 .end

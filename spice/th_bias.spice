@@ -2,33 +2,34 @@
 .subckt th_bias vdd vss ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref
 
 * REFERENCE AND NMOS SINK BIAS
-* The vbp and vbn branches are three and two copies of the reference geometry, so vbp and
-* vbn keep their levels while their 20 pF and 6 pF of gates charge three and two times faster
-* at start-up.
 XMrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  diode at the fold-sink density, so vbn copies its V_GS
 XMbn1da vbn vbn dbn vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
-XMbn1db vbn vbn dbn vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
-XRbn1 dbn vss vss sky130_fd_pr__res_high_po W=0.69 L=11.61 $ 6 kOhm, the 0.12 V of the sink degeneration at the diode current
+XRbn1 dbn vss vss sky130_fd_pr__res_high_po W=0.69 L=24.36 $ 12 kOhm, the 0.12 V of the sink degeneration at the diode current
 XMbn2a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  feeds the PMOS diode
-XMbn2b vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
-XMbn2c vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u
+
+* START-UP
+* The vbp and vbn branches carry 10 uA each, which would take over 1 us to pull the 20 pF of gates
+* on vbp down from vdd. While vbn is low, XMsuk pulls vbp down instead, and the PMOS copies then
+* charge the 6 pF on vbn at many times their bias current. Once vbn is up, XMsun holds sup at vss
+* and XMsup draws a few nA.
+XMsup sup vbn vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, so it draws only a few nA with vbn up
+XMsun sup vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers XMsup once vbn passes the nfet threshold
+XMsuk vbp sup vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp far below its level within 0.1 us of the supply ramp
 
 * PMOS SOURCE BIAS
 XMbpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  diode at the tail and load density
-XMbpdb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
-XMbpdc vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
 XMbp3a vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  closes the vbn branch
-XMbp3b vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
 
 * NMOS CASCODE BIAS
 * The bottom device runs in triode at the cascode gate voltage, which puts the fold nodes about
 * 0.1 V above the sink saturation voltage and tracks the nfet threshold. XRbnc lifts the stack,
 * and the fold nodes with it, by 40 mV, a third of the sink degeneration, which is as much as the
 * NMOS cascodes can give up at ss_hot and ff_hot.
-XMbp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  10 uA into the cascode bias stack
-XMbnc vbnc vbnc nbcx vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.58 nf=2 ad=0.7482 as=0.7482 pd=6.32 ps=6.32 $ size:ncasc@10u  cascode replica at the cascode density
-XMbnt nbcx vbnc dbnc vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode device, W/L set for a 0.35 V fold level at tt
-XRbnc dbnc vss vss sky130_fd_pr__res_high_po W=0.69 L=7.37 $ 4 kOhm, 40 mV at 10 uA
+XMbp4a nb4 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  two reference units in series, about 5 uA into the cascode bias stack
+XMbp4b vbnc vbp nb4 vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
+XMbnc vbnc vbnc nbcx vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.29 nf=2 ad=0.3741 as=0.3741 pd=3.74 ps=3.74 $ size:ncasc@5u  cascode replica at the cascode density
+XMbnt nbcx vbnc dbnc vss sky130_fd_pr__nfet_01v8 L=8.6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode device, W/L set for the fold level of the 10 uA stack at tt
+XRbnc dbnc vss vss sky130_fd_pr__res_high_po W=0.69 L=17.1 $ 8.6 kOhm, 40 mV at the 4.65 uA of the series feed
 
 * PMOS CASCODE BIAS
 XMbn5 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the cascode bias stack, gate on the undegenerated reference because it runs in triode at ss_cold
@@ -44,8 +45,8 @@ XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.61 W=13.21 nf=2 ad=3.831 a
 XMcmn vcmi ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V; gate on the reference like XMbn5
 
 * OUTPUT COMMON MODE
-XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in the divider
-XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
+XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.35 L=241.3 $ 240 kOhm in the kit model, 3.75 uA; at half the current the refresh kicks kept the hold drifting at ff_hot
+XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.35 L=241.3 $ matched to XRcmo1
 
 * LOOP 1 REFRESH LEVEL
 * A quarter of a first-stage half, as whole fingers of each current-setting device, with the same
@@ -70,11 +71,11 @@ XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=16.33 $ a quarter-width XRde
 * finger is the same model as one of them. The second driver finger is cascoded to the fold level,
 * which keeps it saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the
 * factor that offsets its higher V_SD and its feed's lower V_DS at tt.
-XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=42.12 nf=4 ad=12.21 as=12.21 pd=86.56 ps=86.56 $ size:tail@40.8u  a quarter of one side of the output stage, one driver finger
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.79 nf=1 ad=2.259 as=2.259 pd=16.16 ps=16.16 $ size:drv*1.03/4x1  one driver finger
-XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.79 nf=1 ad=2.259 as=2.259 pd=16.16 ps=16.16 $ size:drv*1.03/4x1  a second driver finger, feeds the source replica
-XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=10.53 nf=2 ad=3.054 as=3.054 pd=22.22 ps=22.22 $ size:ncasc@40.8u
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8.03 nf=1 ad=2.329 as=2.329 pd=16.64 ps=16.64 $ size:psrc*0.9/4x1  one source finger
+XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=38.71 nf=2 ad=11.23 as=11.23 pd=78.58 ps=78.58 $ size:tail@37.5u  a quarter of one side of the output stage, one driver finger
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.03 nf=1 ad=2.039 as=2.039 pd=14.64 ps=14.64 $ size:drv*0.93/4x1  one driver finger
+XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.03 nf=1 ad=2.039 as=2.039 pd=14.64 ps=14.64 $ size:drv*0.93/4x1  a second driver finger, feeds the source replica
+XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=9.5 nf=2 ad=2.755 as=2.755 pd=20.16 ps=20.16 $ size:ncasc@36.8u
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.23 nf=1 ad=2.097 as=2.097 pd=15.04 ps=15.04 $ size:psrc*0.81/4x1  one source finger
 
 * DECOUPLING
 XCdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF on every reference
