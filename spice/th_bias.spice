@@ -45,8 +45,8 @@ XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.61 W=13.21 nf=2 ad=3.831 a
 XMcmn vcmi ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V; gate on the reference like XMbn5
 
 * OUTPUT COMMON MODE
-XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.35 L=241.3 $ 240 kOhm in the kit model, 3.75 uA; at half the current the refresh kicks kept the hold drifting at ff_hot
-XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.35 L=241.3 $ matched to XRcmo1
+XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in the divider; at 3.75 uA the refresh kicks under mismatch left the output common mode drifting at ss_cold
+XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 
 * LOOP 1 REFRESH LEVEL
 * A quarter of a first-stage half, as whole fingers of each current-setting device, with the same
