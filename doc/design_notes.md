@@ -582,3 +582,128 @@ stamped so. The record scripts of the model, the SFDR record and the mismatch ru
 everything below the first line with the record in the tree and leave it as it is when they
 agree. The same script had also lost its `--note` line, because the loop over the log reused the
 argument's name.
+
+# Bias current
+
+th_bias drew 223.2 uA at tt against a plan of 70 uA, and we aimed for 100 uA. The final netlist
+draws 180.9 uA, so 100 uA is out of reach with the present refresh replicas. The two replicas and
+the reference alone take 129 uA, and neither replica can be cut further without losing its
+tracking (see the bound below).
+
+Every current below is from a hand deck with th_bias, th_fc_stage, th_out_stage and th_sampler on
+separate supplies and th_cmfb on the main one (schematic, tt, combined library, ideal 1 pF loads,
+idle clocked transient of 3 us, average over the last 0.5 us). The bias current is the bias supply
+plus the 10 uA reference. The same deck gives 223.2 uA for the bias of commit 00d8b37, as
+measured before. Branch currents are in uA, and the attempts are cumulative.
+
+| Branch | Devices | 0 (00d8b37) | 1 | 2 | 3 (dc7002c) | 4 (final) |
+|---|---|---|---|---|---|---|
+| Reference | XMrefn | 10.00 | 10.00 | 10.00 | 10.00 | 10.00 |
+| vbp diode | XMbpd*, fed by XMbn2* | 29.76 | 9.92 | 9.92 | 9.92 | 9.92 |
+| vbn diode | XMbn1d*, fed by XMbp3* | 19.75 | 9.87 | 9.87 | 9.87 | 9.87 |
+| NMOS cascode stack | XMbp4*, XMbnc, XMbnt | 9.81 | 9.81 | 9.81 | 4.65 | 4.65 |
+| PMOS cascode stack | XMbn5, XMbpc, XMbpt | 9.79 | 9.79 | 9.79 | 9.79 | 9.79 |
+| vcmi | XMcmt, XMcmp, XMcmn | 7.60 | 7.60 | 7.60 | 7.60 | 7.60 |
+| vcmo divider | XRcmo1, XRcmo2 | 10.00 | 1.87 | 1.87 | 3.75 | 10.00 |
+| Start-up | XMsup, XMsun, XMsuk | | 0.003 | 0.003 | 0.003 | 0.003 |
+| Loop 1 replica | XMrtl, XMrld | 50.62 | 50.62 | 50.62 | 50.62 | 50.62 |
+| Loop 2, vo1ref | XMbp5 | 38.64 | 38.64 | 34.82 | 34.82 | 34.82 |
+| Loop 2, vbp2ref | XMp2r | 37.23 | 37.23 | 33.57 | 33.57 | 33.57 |
+| Total | | 223.2 | 185.4 | 177.9 | 174.6 | 180.9 |
+
+1. One copy each of the vbp and vbn branches in place of three and two, XRbn1 doubled to keep
+   0.12 V at 10 uA, and the vcmo divider at 480 kOhm a side. A single vbp branch left vbp above
+   1 V for 0.6 us after the supply ramp, and the startup bench never settled at tt or ss_cold
+   (36 and 43 mV from VDD/2 at the last hold). A start-up circuit (XMsup, XMsun, XMsuk) now pulls
+   vbp down while vbn is low and draws 3 nA once it is up. With it the start-up took 1.70, 2.30,
+   2.40 and 1.50 us at tt, ss_cold, ss_hot and ff_hot. The refresh kicks on the weak divider left
+   a hold-to-hold drift of 1.01 mV at ff_hot, and benches/margins.spice refused its operating
+   point there.
+2. The loop-2 replicas at the bound below. XMo1r and XMo2r are single fingers of 7.03 um
+   (`drv*0.93/4x1`), XMp2r is 7.23 um (`psrc*0.81/4x1`), and XMbp5 and XMo2c carry 37.5 and
+   36.8 uA by their tags. XMbp5 went from four fingers to two, so its tag was raised until the
+   drivers carried their earlier current (159.4 against 159.0 uA a side).
+3. The NMOS cascode stack fed by two reference units in series (4.65 uA), with XMbnc at half
+   width (`ncasc@5u`), XMbnt at L = 8.6 um and XRbnc at 8.6 kOhm, which put vbnc at 1.2775 V
+   against 1.2768 V before. The divider went to 240 kOhm a side (3.75 uA), which brought the
+   drift at ff_hot down to 0.18 mV.
+4. Under mismatch at ss_cold, 10 of the 30 seeds of attempt 3 drifted by 0.21 to 0.42 mV from
+   hold to hold before the measured holds, and benches/step_post.py refused them (at most 0.2 mV).
+   A hand rerun of the worst seed passed with the divider at 120 or 90 kOhm a side. The divider
+   is back at 90 kOhm (10 uA), its value at 00d8b37.
+
+Attempts 1 to 3 are the netlists of spice/th_bias.spice at each step (attempt 3 is commit
+dc7002c), and attempt 4 is the committed one. Note that the mismatch draws follow the order of the
+instances in the netlist, so a seed of this netlist is not the same draw as that seed at 00d8b37.
+
+## Bound of the loop-2 replicas
+
+ngspice picks a model bin by total width and evaluates it at the finger width, and the stage's
+drivers and sources sit in the bin that starts at 7 um. A replica must stay in that bin, so its
+width is at least 7 um and its current at least 7 um over the stage's total width:
+- drivers (31.16 um): 0.225 of a side, 35.7 uA at 159 uA
+- sources (35.72 um): 0.196 of a side, but XMp2r carries the current of a driver replica, so the
+  driver bound sets it as well
+
+The two loop-2 branches are each at least 0.225 of a side, 71.5 uA together at the drivers'
+159 uA. Attempt 2 takes 68.4 uA, a little under that product because XMo2r runs at a lower drain
+voltage than the stage. One finger of the present stage (7.79 um) would be 0.25. The replicas' 7.03
+and 7.23 um fingers are narrower than the stage's 7.79 and 8.93 um ones within the same bin, and the
+step at ss_cold shows the tracking held (below). A single branch cannot give both levels, because a
+source diode over a driver diode runs at whatever current their gate voltages add up to VDD.
+
+With the loop-1 replica unchanged (50.6 uA) and the reference (10 uA), the replicas alone come to
+129 uA, so 100 uA cannot be met before a single fixed branch is counted. The fixed branches now
+take 51.8 uA. Of these, the PMOS cascode stack and the vcmi replica are fed from the undegenerated
+reference because they run in triode at ss_cold, and a 5 uA feed from two units in series would
+run deeper in triode there. We did not try them.
+
+## Checks
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Command |
+|---|---|---|---|---|---|---|
+| Start-up (us) | at most 3 | 1.40 | 1.60 | 1.90 | 2.00 | `signoff sim signoff/portage_hold.toml startup --corner tt,ss_cold,ss_hot,ff_hot -j 2` |
+| Settling, worst polarity (ns) | at most 40 | | 34.29 | 36.91 | | `signoff sim signoff/portage_hold.toml step --corner ss_cold,ss_hot -j 2` |
+| Output common mode (mV) | at most 30 | | 10.85 | 4.19 | | same run |
+| Tail margin (mV) | at least 50 | 140.5 | 118.2 | 141.3 | 112.6 | `signoff sim signoff/portage_hold_devices.toml margins --corner CORNER` |
+| First-stage saturation margin (mV) | at least 50 | 114.1 | 71.0 | 63.6 | 63.0 | same run |
+| Return ratio at 1 kHz, loops 1 and 2 (dB) | at least 6 | 17.5, 20.5 | | | 13.7, 15.3 | `signoff sim signoff/portage_hold.toml loop_cm --corner tt,ff_hot -j 2` |
+| DC gain (dB) | at least 68 | 107.0 | | 98.2 | | `signoff sim signoff/portage_hold.toml dcgain --corner tt,ss_hot -j 2` |
+| Power (mW) | at most 1.8 | 1.626 | | | | `signoff sim signoff/portage_hold.toml power --corner tt` |
+
+These rows are from attempt 3 (dc7002c), whose netlist differs from the final one only in the
+vcmo divider, which is back at its value of 00d8b37. The step, start-up, loop_cm, dcgain and power
+runs use the extracted OTA core with the schematic bias, CMFB and sampler, and the margins run is
+schematic. loop_cm at both corners kept every kick decay at most 1.26 and every common-mode margin
+at least 77.9 deg. The step of attempt 2 at ss_cold gave 34.27 ns and 11.61 mV, against 34.24 ns
+and 12.91 mV recorded for the design point.
+
+`make step-mismatch-extracted CORNER=ss_cold JOBS=2` on the final netlist (commit 03cdd79,
+runs/step_mismatch_extracted_ss_cold.log) measures all 30 seeds. Without mismatch the step gives
+34.30 ns and 10.83 mV. The worst seed settles in 35.76 ns, and the worst output common mode is
+26.96 mV (seed 25). The worst polarity of each seed averages 11.5 mV with a spread of 5.8 mV,
+against 13.2 and 5.6 mV at 00d8b37, so the spread is unchanged and the worst seed is one draw about
+2.7 spreads above the mean. The margin to the 30 mV limit stays as thin as it was.
+
+Against commit 00d8b37 the margins bench gives 117.5, 71.0, 72.5 and 66.7 mV for the first stage.
+The NMOS cascode margin falls by 8.9 mV at ss_hot and 3.7 mV at ff_hot, and the sink margin by
+11.6 mV at ss_cold, because the series feed and the longer triode device track the corners
+differently from the 10 uA stack.
+
+loop_dm, noise, offset, switch and startup_full were not run. The bias change moves no device of
+the OTA or the sampler. The vbp and vbn diodes now have a third and a half of their earlier gm, so
+their noise on vbp and vbn is larger. It reaches both sides of the first stage alike, but the noise
+row has 6.3 uV of margin and should be rerun.
+
+## Bias current in the power bench
+
+benches/power.spice prints `bias_ua`, the supply current of a second th_bias on its own supply and
+10 uA reference, beside `idd_ua` and `p_mw`. th_top has no pin for the bias supply, and the bias
+outputs inside it draw no DC current, so the lone instance carries what the one in th_top does.
+
+signoff runs ngspice in its HSPICE compatibility mode, which moves the currents by about 2%. With
+the same mode and models, the separate-supply deck of attempt 3 gives 171.43 uA in place and
+171.16 uA for a lone instance, and the power bench printed 171.16 uA. The table above is from the
+deck without that mode, which is how 223.2 uA was measured. The final netlist gives 177.70 uA in
+place with that mode. A scratch copy of attempt 3 with one more 10 uA branch (a vbp copy into an
+NMOS diode) printed 181.03 uA, 9.87 uA more.
