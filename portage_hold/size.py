@@ -26,6 +26,12 @@ PM_SPREAD = (6.0, 2.0)         # deg below and above the typical margin that the
 PAIR_AREA = 90.0               # um2 per device
 PAIR_AREA_RANGE = (80.0, 100.0)
 RC_WIDTH = 1.41
+# At ss_hot the crossover falls to about 0.83 of its tt value and the slew rate with it, so gm1
+# and the tail are sized for 15% more GBW than the model needs for TS at tt.
+SLOW_CORNER_GBW = 1.15
+# Rc is 1.25 times the value that puts its zero on the second pole. The zero then sits below p2,
+# and its lead buys back the phase that the fold and sampler poles take near the crossover.
+RC_LEAD = 1.25
 FINGER_WIDTH = 20.0
 MIN_FINGER_WIDTH = 0.42
 MAX_WIDTH = 2000.0             # um, catches a current or factor typed with the wrong prefix
@@ -43,6 +49,7 @@ HIGH_PO_HEAD_SLOPE = 6.300e-2  # um^0.5, sw_mm_sky130_fd_pr__res_generic_po_head
 
 # FOLD AS DRAWN
 DEGENERATION_V = 0.12          # V across each main sink's resistor
+MAIN_SINK = 1.485              # main sink current over I_D1, set by its resistor
 SHARE_FRACTION = 0.08          # of each side's sink current, in the common-mode shares (tt hold)
 BUDGET_NETLIST = "th_fc_stage.spice"
 BUDGET_DEVICES = {"pair": "XMinp", "load": "XMldp", "sink": "XMsinkp", "degeneration": "XRdegp",
@@ -70,8 +77,10 @@ KEYS = {
     "ncasc": Key("nfet_01v8", 0.5, 14.0, "load"),
     "drv": Key("nfet_01v8", 0.5, 12.0, "i2"),
     "psrc": Key("pfet_01v8", 0.5, 7.0, "i2"),
+    "feed": Key("pfet_01v8", 2.0, 8.0, "i2"),      # vbp mirror carrying I2, for the driver replica
+    "ocasc": Key("nfet_01v8", 0.5, 14.0, "i2"),    # NMOS cascode carrying I2, for the source replica
 }
-PASSIVES = {"cc": "cap_mim_m3_1", "rc": "res_high_po"}
+PASSIVES = {"cc": "cap_mim_m3_1", "rc": "res_high_po", "rdeg": "res_high_po"}
 
 
 @dataclass(frozen=True)
@@ -136,6 +145,7 @@ class Design:
     c2: float
     rc: float
     rc_length: float
+    degeneration: float
     cc_side: float
     devices: dict
     offset: float
@@ -205,6 +215,16 @@ def nulling_resistor(gm2, c2, cc=MILLER_CAP):
     return (cc + c2) / (gm2 * cc)
 
 
+def degeneration_length(width, resistance):
+    """L of a res_high_po of the given W, heads included, for the given resistance."""
+    def excess(length):
+        return high_po(width, length)[0] - resistance
+
+    if excess(0.5) > 0.0 or excess(1000.0) < 0.0:
+        raise SizingError(f"no res_high_po of W {width:g} um gives {resistance:.4g} Ohm")
+    return brentq(excess, 0.5, 1000.0, xtol=1e-6)
+
+
 def second_stage(p2, c2, driver_point, cc=MILLER_CAP, wire=O1_WIRE_CAP):
     c1 = wire
     for _ in range(200):
@@ -243,7 +263,7 @@ def first_stage(n, ts, table):
     cin = 0.0
     for _ in range(200):
         beta = SAMPLE_CAP / (SAMPLE_CAP + cin + SUMMING_WIRE_CAP)
-        gbw = (n / beta + V_STEP / V_EFF) / ts
+        gbw = SLOW_CORNER_GBW * (n / beta + V_STEP / V_EFF) / ts
         gm1 = gbw * MILLER_CAP
         id1 = gm1 / key.gm_id
         length = pair_length(table, key.gm_id, id1)
@@ -431,7 +451,7 @@ def size(ts, error, pm_deg, tables):
 
     # The nulling resistor puts the zero on the second pole, which adds the phase margin that
     # the corners and the drawn core's wiring take away.
-    rc = nulling_resistor(gm2, c2)
+    rc = RC_LEAD * nulling_resistor(gm2, c2)
     rc_length = round(tables["res_high_po"].length(rc), 2)
     cc_side = mim_side(MILLER_CAP)
 
@@ -440,8 +460,9 @@ def size(ts, error, pm_deg, tables):
              "pload": devices["pload"].gm / gm1 * pair_sigma(devices["pload"])}
     offset = math.sqrt(sum(value * value for value in parts.values())) / beta
 
+    degeneration = DEGENERATION_V / (MAIN_SINK * id1)
     return Design(ts, error, pm_deg, n, beta, cin, gbw, wt, p2, gm1, id1, gm2, i2,
-                  c1, c2, rc, rc_length, cc_side, devices, offset, parts)
+                  c1, c2, rc, rc_length, degeneration, cc_side, devices, offset, parts)
 
 
 # NETLIST WRITER
@@ -454,7 +475,7 @@ PARAMETER = re.compile(r"(?<![\w.])(W|L|nf|ad|as|pd|ps)(\s*=\s*)(\{[^}]*\}|'[^']
                        re.IGNORECASE)
 
 
-def tag_parameters(design, tag, device):
+def tag_parameters(design, tag, device, width=None):
     match = TAG_FORM.match(tag)
     if not match:
         raise SizingError(f"malformed tag size:{tag}")
@@ -465,13 +486,21 @@ def tag_parameters(design, tag, device):
         raise SizingError(f"size:{tag} must take between 1 and all of its {count} parts")
 
     if name in PASSIVES:
-        if factor or current or (count is not None and (name != "cc" or taken != count)):
+        if (factor and name != "rdeg") or current or (count is not None and (name != "cc" or taken != count)):
             raise SizingError(f"size:{name} takes no factor, current or share of parts")
         if device != PASSIVES[name]:
             raise SizingError(f"size:{name} is on a {device} line, not {PASSIVES[name]}")
         if name == "cc":
             side = design.cc_side if count is None else mim_side(MILLER_CAP / count)
             return {"W": dimension(side), "L": dimension(side)}
+        if name == "rdeg":
+            try:
+                scale = float(factor) if factor else 1.0
+            except ValueError:
+                raise SizingError(f"malformed tag size:{tag}")
+            if not (math.isfinite(scale) and scale > 0.0):
+                raise SizingError(f"size:{tag} must scale by a positive, finite amount")
+            return {"L": dimension(degeneration_length(width, design.degeneration * scale))}
         return {"L": dimension(design.rc_length)}
 
     if name not in KEYS:
@@ -511,17 +540,20 @@ def rewrite_line(line, design):
     models = [match.group(1).lower() for match in models if match]
     if len(models) != 1:
         raise SizingError("size tag on a line without exactly one kit device")
-    values = tag_parameters(design, tag.group(1), models[0])
-
     # Copies made with m share one mismatch draw and carry m times the sized current.
     if MULTIPLIER.search(device_text):
         raise SizingError("size tag on a line with m=, which would multiply the sized current")
 
+    width = None
     if models[0] == "res_high_po":
         widths = [spice_value(match.group(3)) for match in PARAMETER.finditer(device_text)
                   if match.group(1).lower() == "w"]
-        if len(widths) != 1 or widths[0] is None or not math.isclose(widths[0], RC_WIDTH):
+        if len(widths) != 1 or widths[0] is None or widths[0] <= 0.0:
+            raise SizingError("a sized res_high_po needs one numeric W")
+        width = widths[0]
+        if tag.group(1).lower() == "rc" and not math.isclose(width, RC_WIDTH):
             raise SizingError(f"size:rc needs W={RC_WIDTH:g}, the width of the resistor table")
+    values = tag_parameters(design, tag.group(1), models[0], width)
 
     wanted = {name.lower(): value for name, value in values.items()}
     seen = set()
@@ -609,7 +641,8 @@ def report(design):
                                      f"{design.pm_deg + sum(PM_SPREAD):g} deg"),
         ("beta", f"{design.beta:.4g}", f"Cin {engineering(design.cin, 'F')}"),
         ("GBW", f"{design.gbw:.4g} rad/s", f"{design.gbw / 2 / math.pi / 1e6:.4g} MHz, "
-                                          f"t_s {engineering(design.ts, 's')}"),
+                                          f"t_s {engineering(design.ts, 's')} with {SLOW_CORNER_GBW:g} "
+                                          f"times the GBW for the slow corners"),
         ("w_t", f"{design.wt:.4g} rad/s", "beta GBW"),
         ("p2", f"{design.p2:.4g} rad/s", f"{design.p2 / design.wt:.4g} w_t, "
                                         f"{typical_margin(design.pm_deg):g} deg at tt, PM {design.pm_deg:g} deg "
@@ -620,7 +653,9 @@ def report(design):
         ("I2", engineering(design.i2, "A"), "per side"),
         ("C1", engineering(design.c1, "F"), "driver cgg and wiring"),
         ("C2", engineering(design.c2, "F"), "load, wiring and Cs (1 - beta)"),
-        ("Rc", f"{design.rc:.4g} Ohm", f"res_high_po W {RC_WIDTH:g} L {dimension(design.rc_length)} um"),
+        ("Rc", f"{design.rc:.4g} Ohm", f"res_high_po W {RC_WIDTH:g} L {dimension(design.rc_length)} um, "
+                                        f"{RC_LEAD:g} (1 + C2/Cc)/gm2"),
+        ("R_deg", f"{design.degeneration:.4g} Ohm", f"{DEGENERATION_V:g} V at {MAIN_SINK:g} I_D1 in each main sink"),
         ("Cc", engineering(MILLER_CAP, "F"),
          f"cap_mim_m3_1 {dimension(design.cc_side)} um square, "
          f"{MIM_AREA_CAP * 1e15:g} fF/um2 on (W + {MIM_DW:g}) (L + {MIM_DW:g})"),

@@ -41,7 +41,7 @@ XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=
 * tail saturation voltage and a margin below vdd, so vcmi follows the pair threshold.
 XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  tail replica
 XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=130 $ about 30 kOhm, leaves the tail 0.12 V above V_dsat at tt, where its low output conductance keeps the hold common-mode path weak
-XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.61 W=13.21 nf=2 ad=3.831 as=3.831 pd=27.58 ps=27.58 $ size:pair@10u  pair replica with its well on its source
+XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.56 W=12.18 nf=2 ad=3.532 as=3.532 pd=25.52 ps=25.52 $ size:pair@10u  pair replica with its well on its source
 XMcmn vcmi ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V; gate on the reference like XMbn5
 
 * OUTPUT COMMON MODE
@@ -54,14 +54,14 @@ XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 * is vbn1ref, the level that loop 1 needs on vcmfb1, so mirror errors of the stage cancel. The kit
 * scales each corner's threshold shift with a device's total width, so the replica is an eighth
 * and not a single finger, which would add several mV at ss and ff.
-XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=14.61 nf=1 ad=4.237 as=4.237 pd=29.8 ps=29.8 $ size:tail/16x1  a sixteenth of the tail, an eighth of one side
-XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.61 W=18.69 nf=1 ad=5.42 as=5.42 pd=37.96 ps=37.96 $ size:pair/8x1  sets the tail replica's V_SD
-XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=29.26 nf=2 ad=8.485 as=8.485 pd=59.68 ps=59.68 $ size:pload/16x2
-XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10.66 nf=1 ad=3.091 as=3.091 pd=21.9 ps=21.9 $ size:pcasc/8x1
-XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.31 nf=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
-XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=12.74 nf=2 ad=3.695 as=3.695 pd=26.64 ps=26.64 $ size:sink*0.84/16x2
+XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16.82 nf=1 ad=4.878 as=4.878 pd=34.22 ps=34.22 $ size:tail/16x1  a sixteenth of the tail, an eighth of one side
+XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.56 W=19.84 nf=1 ad=5.754 as=5.754 pd=40.26 ps=40.26 $ size:pair/8x1  sets the tail replica's V_SD
+XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=33.68 nf=2 ad=9.767 as=9.767 pd=68.52 ps=68.52 $ size:pload/16x2
+XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12.27 nf=1 ad=3.558 as=3.558 pd=25.12 ps=25.12 $ size:pcasc/8x1
+XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.41 nf=1 ad=2.439 as=2.439 pd=17.4 ps=17.4 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
+XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=14.66 nf=2 ad=4.251 as=4.251 pd=30.48 ps=30.48 $ size:sink*0.84/16x2
 XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71 $ one of the eight units of the common-mode share, diode through XMrnc
-XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=33.91 $ an eighth-width XRdegp, eight times its resistance with the heads counted
+XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=29.3 $ size:rdeg*8  an eighth-width XRdegp, eight times its resistance with the heads counted
 
 * LOOP 2 REFRESH LEVELS
 * vo1ref is the V_GS of one driver finger at its share of the stage current. vbp2ref is the V_SG of
@@ -71,11 +71,11 @@ XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=33.91 $ an eighth-width XRde
 * finger is the same model as one of them. The second driver finger is cascoded to the fold level,
 * which keeps it saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the
 * factor that offsets its higher V_SD and its feed's lower V_DS at tt.
-XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=38.71 nf=2 ad=11.23 as=11.23 pd=78.58 ps=78.58 $ size:tail@37.5u  a quarter of one side of the output stage, one driver finger
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.03 nf=1 ad=2.039 as=2.039 pd=14.64 ps=14.64 $ size:drv*0.93/4x1  one driver finger
-XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.03 nf=1 ad=2.039 as=2.039 pd=14.64 ps=14.64 $ size:drv*0.93/4x1  a second driver finger, feeds the source replica
-XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=9.5 nf=2 ad=2.755 as=2.755 pd=20.16 ps=20.16 $ size:ncasc@36.8u
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.23 nf=1 ad=2.097 as=2.097 pd=15.04 ps=15.04 $ size:psrc*0.81/4x1  one source finger
+XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48.63 nf=4 ad=14.1 as=14.1 pd=99.58 ps=99.58 $ size:feed*0.2257  one driver replica's share of a side, 0.93/(4 x 1.03) of I2
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.2 nf=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ size:drv*0.93/4x1  one driver finger
+XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.2 nf=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ size:drv*0.93/4x1  a second driver finger, feeds the source replica
+XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=12.16 nf=2 ad=3.526 as=3.526 pd=25.48 ps=25.48 $ size:ocasc*0.2257
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8.43 nf=1 ad=2.445 as=2.445 pd=17.44 ps=17.44 $ size:psrc*0.81/4x1  one source finger
 
 * DECOUPLING
 XCdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF on every reference

@@ -269,6 +269,30 @@ def test_high_po_by_hand():
     assert spread == pytest.approx(1.5366 / 713.81, rel=1e-3)
 
 
+def test_degeneration_resistors_follow_the_main_sink(tmp_path, design):
+    # 0.12 V at 1.485 I_D1, and the replica's resistor eight times that at an eighth of the width
+    netlist = tmp_path / "degeneration.spice"
+    netlist.write_text("XR1 d vss vss sky130_fd_pr__res_high_po W=16 L=1 $ size:rdeg\n"
+                       "XR2 r vss vss sky130_fd_pr__res_high_po W=2 L=1 $ size:rdeg*8\n")
+    assert size.main(DESIGN_POINT + [str(netlist)]) == 0
+    lengths = [float(value) for value in re.findall(r"\bL=([0-9.]+)", netlist.read_text())]
+    stage, replica = (size.high_po(width, length)[0] for width, length in zip((16.0, 2.0), lengths))
+    assert stage * size.MAIN_SINK * design.id1 == pytest.approx(size.DEGENERATION_V, rel=2e-3)
+    assert replica == pytest.approx(8.0 * stage, rel=2e-3)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XR1 d vss vss sky130_fd_pr__res_high_po L=1 $ size:rdeg", "a sized res_high_po needs one numeric W"),
+    ("XR1 d vss vss sky130_fd_pr__res_high_po W=16 L=1 $ size:rdeg*0", "size:rdeg*0 must scale by a positive, finite amount"),
+    ("XR1 d vss vss sky130_fd_pr__res_high_po W=0.2 L=1 $ size:rdeg*1e6", "no res_high_po of W 0.2 um gives *"),
+])
+def test_bad_degeneration_resistor_fails(tmp_path, capsys, line, message):
+    netlist = tmp_path / "degeneration.spice"
+    netlist.write_text(line + "\n")
+    assert size.main(DESIGN_POINT + [str(netlist)]) == 1
+    assert fnmatch.fnmatchcase(capsys.readouterr().err.strip(), f"size: {netlist}:1: {message}")
+
+
 def test_gm_id_round_trip():
     table = gmid.load_tables()["nfet_01v8"]
     width = table.point(2.0, 10.0).width(6e-6)
