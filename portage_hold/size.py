@@ -27,11 +27,12 @@ PAIR_AREA = 90.0               # um2 per device
 PAIR_AREA_RANGE = (80.0, 100.0)
 RC_WIDTH = 1.41
 # At ss_hot the crossover falls to about 0.83 of its tt value and the slew rate with it, so gm1
-# and the tail are sized for 15% more GBW than the model needs for TS at tt.
-SLOW_CORNER_GBW = 1.15
-# Rc is 1.25 times the value that puts its zero on the second pole. The zero then sits below p2,
-# and its lead buys back the phase that the fold and sampler poles take near the crossover.
-RC_LEAD = 1.25
+# and the tail are sized for 10% more GBW than the model needs for TS at tt.
+SLOW_CORNER_GBW = 1.1
+# Rc is 1.1 times the value that puts its zero on the second pole. The zero then sits below p2,
+# and its lead buys back part of the phase that the fold and sampler poles take near the
+# crossover. A longer Rc buys more at the cost of its noise.
+RC_LEAD = 1.1
 FINGER_WIDTH = 20.0
 MIN_FINGER_WIDTH = 0.42
 MAX_WIDTH = 2000.0             # um, catches a current or factor typed with the wrong prefix
@@ -75,7 +76,7 @@ KEYS = {
     "pcasc": Key("pfet_01v8", 0.5, 12.0, "load"),
     "sink": Key("nfet_01v8", 4.0, 8.0, "sink"),
     "ncasc": Key("nfet_01v8", 0.5, 14.0, "load"),
-    "drv": Key("nfet_01v8", 0.5, 12.0, "i2"),
+    "drv": Key("nfet_01v8", 0.5, 15.0, "i2"),    # wide, so that one replica finger is a fifth of a side
     "psrc": Key("pfet_01v8", 0.5, 7.0, "i2"),
     "feed": Key("pfet_01v8", 2.0, 8.0, "i2"),      # vbp mirror carrying I2, for the driver replica
     "ocasc": Key("nfet_01v8", 0.5, 14.0, "i2"),    # NMOS cascode carrying I2, for the source replica
@@ -449,8 +450,6 @@ def size(ts, error, pm_deg, tables):
         raise SizingError(f"pair W L of {pair_area:.1f} um2 is outside "
                           f"{PAIR_AREA_RANGE[0]:g} to {PAIR_AREA_RANGE[1]:g} um2")
 
-    # The nulling resistor puts the zero on the second pole, which adds the phase margin that
-    # the corners and the drawn core's wiring take away.
     rc = RC_LEAD * nulling_resistor(gm2, c2)
     rc_length = round(tables["res_high_po"].length(rc), 2)
     cc_side = mim_side(MILLER_CAP)

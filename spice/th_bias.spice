@@ -41,7 +41,7 @@ XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=
 * tail saturation voltage and a margin below vdd, so vcmi follows the pair threshold.
 XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  tail replica
 XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=130 $ about 30 kOhm, leaves the tail 0.12 V above V_dsat at tt, where its low output conductance keeps the hold common-mode path weak
-XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.56 W=12.18 nf=2 ad=3.532 as=3.532 pd=25.52 ps=25.52 $ size:pair@10u  pair replica with its well on its source
+XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.58 W=12.59 nf=2 ad=3.651 as=3.651 pd=26.34 ps=26.34 $ size:pair@10u  pair replica with its well on its source
 XMcmn vcmi ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V; gate on the reference like XMbn5
 
 * OUTPUT COMMON MODE
@@ -54,28 +54,28 @@ XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 * is vbn1ref, the level that loop 1 needs on vcmfb1, so mirror errors of the stage cancel. The kit
 * scales each corner's threshold shift with a device's total width, so the replica is an eighth
 * and not a single finger, which would add several mV at ss and ff.
-XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16.82 nf=1 ad=4.878 as=4.878 pd=34.22 ps=34.22 $ size:tail/16x1  a sixteenth of the tail, an eighth of one side
-XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.56 W=19.84 nf=1 ad=5.754 as=5.754 pd=40.26 ps=40.26 $ size:pair/8x1  sets the tail replica's V_SD
-XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=33.68 nf=2 ad=9.767 as=9.767 pd=68.52 ps=68.52 $ size:pload/16x2
-XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12.27 nf=1 ad=3.558 as=3.558 pd=25.12 ps=25.12 $ size:pcasc/8x1
-XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.41 nf=1 ad=2.439 as=2.439 pd=17.4 ps=17.4 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
-XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=14.66 nf=2 ad=4.251 as=4.251 pd=30.48 ps=30.48 $ size:sink*0.84/16x2
+XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16.08 nf=1 ad=4.663 as=4.663 pd=32.74 ps=32.74 $ size:tail/16x1  a sixteenth of the tail, an eighth of one side
+XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.58 W=19.61 nf=1 ad=5.687 as=5.687 pd=39.8 ps=39.8 $ size:pair/8x1  sets the tail replica's V_SD
+XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=32.2 nf=2 ad=9.338 as=9.338 pd=65.56 ps=65.56 $ size:pload/16x2
+XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=11.74 nf=1 ad=3.405 as=3.405 pd=24.06 ps=24.06 $ size:pcasc/8x1
+XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.04 nf=1 ad=2.332 as=2.332 pd=16.66 ps=16.66 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
+XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=14.02 nf=2 ad=4.066 as=4.066 pd=29.2 ps=29.2 $ size:sink*0.84/16x2
 XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71 $ one of the eight units of the common-mode share, diode through XMrnc
-XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=29.3 $ size:rdeg*8  an eighth-width XRdegp, eight times its resistance with the heads counted
+XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=30.69 $ size:rdeg*8  an eighth-width XRdegp, eight times its resistance with the heads counted
 
 * LOOP 2 REFRESH LEVELS
 * vo1ref is the V_GS of one driver finger at its share of the stage current. vbp2ref is the V_SG of
 * one source finger carrying the current of a second driver finger at vo1ref, so the sources match
 * the drivers that loop 1 sets. ngspice picks a model bin by a device's total width and evaluates it
-* at the finger width, so the stage has fingers just above 7 um, in the wide bin, and a single
-* finger is the same model as one of them. The second driver finger is cascoded to the fold level,
+* at the finger width, so every replica here is a single finger above 7 um, in the wide bin of the
+* stage's fingers, at the stage's current density. The second driver finger is cascoded to the fold level,
 * which keeps it saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the
 * factor that offsets its higher V_SD and its feed's lower V_DS at tt.
-XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48.63 nf=4 ad=14.1 as=14.1 pd=99.58 ps=99.58 $ size:feed*0.2257  one driver replica's share of a side, 0.93/(4 x 1.03) of I2
-XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.2 nf=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ size:drv*0.93/4x1  one driver finger
-XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.2 nf=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ size:drv*0.93/4x1  a second driver finger, feeds the source replica
-XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=12.16 nf=2 ad=3.526 as=3.526 pd=25.48 ps=25.48 $ size:ocasc*0.2257
-XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8.43 nf=1 ad=2.445 as=2.445 pd=17.44 ps=17.44 $ size:psrc*0.81/4x1  one source finger
+XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=41.07 nf=4 ad=11.91 as=11.91 pd=84.46 ps=84.46 $ size:feed*0.2379  one driver replica's share of a side, 0.98/(4 x 1.03) of I2
+XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=13.22 nf=1 ad=3.834 as=3.834 pd=27.02 ps=27.02 $ size:drv*0.98/4x1  one driver finger at 0.98 of the stage's, the least that keeps XMp2r above 7 um
+XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=13.22 nf=1 ad=3.834 as=3.834 pd=27.02 ps=27.02 $ size:drv*0.98/4x1  a second driver finger, feeds the source replica
+XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=10.27 nf=2 ad=2.978 as=2.978 pd=21.7 ps=21.7 $ size:ocasc*0.2379
+XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.14 nf=1 ad=2.071 as=2.071 pd=14.86 ps=14.86 $ size:psrc*0.856/4x1  one source finger
 
 * DECOUPLING
 XCdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF on every reference

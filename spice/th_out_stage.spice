@@ -2,12 +2,12 @@
 .subckt th_out_stage vdd vss o1p o1n voutp voutn vcmfb2
 
 * DRIVERS
-XMdrp voutp o1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=36.32 nf=4 ad=10.53 as=10.53 pd=74.96 ps=74.96 $ size:drv*1.03/4  gm2 near 2 mS at gm/ID 12 for the second pole, fingers above 7 um in the wide model bin like its replica
-XMdrn voutn o1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=36.32 nf=4 ad=10.53 as=10.53 pd=74.96 ps=74.96 $ size:drv*1.03/4  matched to XMdrp
+XMdrp voutp o1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=55.6 nf=4 ad=16.12 as=16.12 pd=113.5 ps=113.5 $ size:drv*1.03/4  gm/ID 15, gm2 for the second pole at the least current, fingers above 7 um in the wide model bin like its replica
+XMdrn voutn o1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=55.6 nf=4 ad=16.12 as=16.12 pd=113.5 ps=113.5 $ size:drv*1.03/4  matched to XMdrp
 
 * CURRENT SOURCES
-XMsrp voutp vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=41.64 nf=4 ad=12.08 as=12.08 pd=85.6 ps=85.6 $ size:psrc/4  gm/ID 7 keeps gm_p/gm2 near 0.6 for noise
-XMsrn voutn vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=41.64 nf=4 ad=12.08 as=12.08 pd=85.6 ps=85.6 $ size:psrc/4  matched to XMsrp
+XMsrp voutp vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=33.36 nf=4 ad=9.674 as=9.674 pd=69.04 ps=69.04 $ size:psrc/4  gm/ID 7 keeps gm_p/gm2 near 0.6 for noise
+XMsrn voutn vcmfb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=33.36 nf=4 ad=9.674 as=9.674 pd=69.04 ps=69.04 $ size:psrc/4  matched to XMsrp
 
 * OUTPUT LOAD
 * 0.5 pF on each output lowers the output-stage noise, which goes as kT/C of the output node, by
@@ -18,12 +18,12 @@ XCoutn vss voutn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 $ matched to XCoutp
 * MILLER COMPENSATION
 * The bottom plate (c1) faces the low-impedance output to keep its substrate capacitance off o1.
 * Each side's 3 pF is four equal units, so both sides can share one common-centroid array.
-XRcp o1p zp vss sky130_fd_pr__res_high_po W=1.41 L=2 $ size:rc  (1 + C2/Cc)/gm2, its zero cancels the second pole
+XRcp o1p zp vss sky130_fd_pr__res_high_po W=1.41 L=1.61 $ size:rc  1.1 (1 + C2/Cc)/gm2, its zero just below the second pole
 XCcp1 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4  3 pF per side for first-stage noise
 XCcp2 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
 XCcp3 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
 XCcp4 zp voutp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
-XRcn o1n zn vss sky130_fd_pr__res_high_po W=1.41 L=2 $ size:rc  matched to XRcp
+XRcn o1n zn vss sky130_fd_pr__res_high_po W=1.41 L=1.61 $ size:rc  matched to XRcp
 XCcn1 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4  matched to XCcp1
 XCcn2 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
 XCcn3 zn voutn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ size:cc/4
