@@ -23,13 +23,13 @@ XMbp3a vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.99
 * NMOS CASCODE BIAS
 * The bottom device runs in triode at the cascode gate voltage, which puts the fold nodes about
 * 0.1 V above the sink saturation voltage and tracks the nfet threshold. XRbnc lifts the stack,
-* and the fold nodes with it, by 40 mV, a third of the sink degeneration, which is as much as the
-* NMOS cascodes can give up at ss_hot and ff_hot.
+* and the fold nodes with it, by 7 mV. The drivers at gm/ID 15 hold o1 low at ss_hot and ff_hot,
+* and the NMOS cascodes there keep about 55 mV, as the sinks do at ss_cold.
 XMbp4a nb4 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  two reference units in series, about 5 uA into the cascode bias stack
 XMbp4b vbnc vbp nb4 vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u
 XMbnc vbnc vbnc nbcx vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.29 nf=2 ad=0.3741 as=0.3741 pd=3.74 ps=3.74 $ size:ncasc@5u  cascode replica at the cascode density
 XMbnt nbcx vbnc dbnc vss sky130_fd_pr__nfet_01v8 L=8.6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode device, W/L set for the fold level of the 10 uA stack at tt
-XRbnc dbnc vss vss sky130_fd_pr__res_high_po W=0.69 L=17.1 $ 8.6 kOhm, 40 mV at the 4.65 uA of the series feed
+XRbnc dbnc vss vss sky130_fd_pr__res_high_po W=0.69 L=2 $ 1.5 kOhm, 7 mV at the 4.65 uA of the series feed
 
 * PMOS CASCODE BIAS
 XMbn5 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  10 uA out of the cascode bias stack, gate on the undegenerated reference because it runs in triode at ss_cold

@@ -726,37 +726,48 @@ two-pole model the corners reach 6 deg below the typical margin and 2 above it, 
 aims at 76 deg at tt and takes n as the worst over 70 to 78 deg. The netlists are exactly what the
 command writes, and tests/test_size.py runs it on a copy of spice/ and finds nothing to change.
 
-The new point has an output stage of 179 uA a side (163 uA before) and a nulling resistor of
-688 Ohm (756 Ohm). On the extracted core the differential margin is 69.7 deg at tt and 63.2 deg at
-ff_hot (71.3 and 64.5 deg before), because the lower Rc gives less phase lead than the higher p2
-adds. So the two-pole model sits about 6 deg above the measured tt margin, and the least measured
-margin is about 7 deg below the model's 70 (`signoff sim signoff/portage_hold.toml loop_dm --corner
-ff_hot,tt` at commit 00d8b37).
+## The output stage did not carry the sized current
+
+XMbp5, which feeds the driver replica, had a fixed tag (size:tail@40.8u), so vo1ref set each
+driver finger to 40.8 uA whatever I2 `make size` wrote, and the stage carried 163 uA a side at
+every design point. The attempts 1 to 5 below all ran so. The replica feed now has its own keys
+(feed, a vbp mirror at the tail's density, and ocasc, the cascode of the source replica's feed),
+both carrying I2, and its tag takes the replica's share of a side, so the stage carries what
+the sizing asks for. With that, the design of attempt 5 drew 1.90 mW at tt, and the drivers
+moved to gm/ID 15. There gm2 costs less current, and one replica finger is about a fifth of a
+side. The source replica XMp2r then sets the bound: at the stage's density it must stay above
+7 um (the wide model bin), which puts each loop-2 replica branch at 0.238 of I2.
 
 ## Settling against 30 ns
 
 The worst corner is ss_hot. We split each hold at the last instant that the OTA's differential
 input is more than 0.2 V, which is where the pair (V_eff 0.15 V) leaves full steering. Before it the
-fold slews, with each side's current near I_D1 (about 100 uA at ss_hot) into the 3 pF Miller
-capacitor, and the class-A sources are not the limit (about 185 uA on the rising side, where about
-140 uA is needed). After it the loop settles linearly, and the 0.8% overshoot left by the slewing
-decays with about 5 ns. The split comes from a copy of benches/step.spice that saves the summing
-and output nodes, run by `signoff sim signoff/portage_hold.toml step --corner CORNER` on the
-extracted core. Attempts 2 to 4 were made on scratch copies and are not in the tree.
+fold slews, each side with about I_D1 into the 3 pF Miller capacitor. After it the loop settles
+linearly, and the overshoot left by the slewing decays with about 5 ns. The split comes from a
+copy of benches/step.spice that saves the summing and output nodes, run by `signoff sim
+signoff/portage_hold.toml step --corner ss_hot` on the extracted core. The other figures are the
+same command at each corner, loop_dm at ff_hot, and noise and power at tt. Attempts 2 to 4 and 6
+to 8 were made on scratch copies and are not in the tree.
 
 | Attempt | Change | ss_hot ts (ns), slewing + linear | Other corners (ns) | Cost |
 |---|---|---|---|---|
-| 1 | PM=70 design point (commit 00d8b37) | 36.9, 15.6 + 21.2 | | 1.713 mW at tt |
-| 2 | both stages 15% more gm (sized at TS 26 ns), degeneration resistors scaled to keep 0.12 V | 32.3, 14.2 + 18.0 | tt 31.5, ff_hot 31.2, ss_cold 30.7 | 1.859 mW; 59.2 deg at ff_hot, below the 60 deg row |
-| 3 | both stages 30% more gm (TS 23 ns) | 43.1, 16.0 + 26.9 | | rings with 10% overshoot at ss_hot, p2 does not follow w_t |
-| 4 | attempt 2 with the nulling resistors 1.25 times longer (735 Ohm) | 33.4, 13.6 + 19.7 | tt 27.3, ss_cold 30.2, ff_hot 29.6 | 1.857 mW; 65.0 deg at ff_hot, 72.9 at tt; noise 195.0 uV at tt (.noise) |
+| 1 | PM=70 design point (commit 00d8b37), output stage at 163 uA | 36.9, 15.6 + 21.2 | | 1.713 mW, 63.2 deg at ff_hot |
+| 2 | both stages sized at TS 26 ns, degeneration resistors scaled to keep 0.12 V | 32.3, 14.2 + 18.0 | tt 31.5, ff_hot 31.2, ss_cold 30.7 | 1.859 mW; 59.2 deg at ff_hot, below the 60 deg row |
+| 3 | both stages sized at TS 23 ns | 43.1, 16.0 + 26.9 | | rings with 10% overshoot at ss_hot |
+| 4 | attempt 2 with Rc 1.25 times longer (735 Ohm) | 33.4, 13.6 + 19.7 | tt 27.3, ss_cold 30.2, ff_hot 29.6 | 1.857 mW; 65.0 deg at ff_hot; noise 195.0 uV |
+| 5 | attempt 4 as `make size` (SLOW_CORNER_GBW 1.15, RC_LEAD 1.25), fold and bias changes of this release, stage still at 163 uA | 33.7, 13.8 + 19.8 | tt 27.7, ss_cold 30.9, ff_hot 31.5 | 62.7 deg at ff_hot; noise 190.7 uV, 196.5 uV with the physical kT/C |
+| 6 | attempt 5 with the stage at its sized 209 uA | 25.6 | tt 24.7, ss_cold 29.7, ff_hot 24.5 | 1.902 mW, over the 1.8 mW row; 69.2 deg; noise 195.0 and 200.6 uV |
+| 7 | drivers at gm/ID 15 (176 uA), RC_LEAD 1.25 | 26.4 | tt 26.6, ss_cold 28.7, ff_hot 24.8 | 1.794 mW; 68.3 deg; noise 193.9 and 199.5 uV |
+| 8 | drivers at gm/ID 15, RC_LEAD 1.0 | 32.1 | tt 26.6, ss_cold 29.6, ff_hot 29.7 | 1.795 mW; 62.8 deg; noise 189.8 and 195.6 uV |
+| 9 | drivers at gm/ID 15 (167 uA), SLOW_CORNER_GBW 1.1, RC_LEAD 1.1 (this design) | 33.0, 13.9 + 19.0 | tt 28.1, ss_cold 29.2, ff_hot 28.6 | 1.726 mW; 65.4 deg; noise 190.9 and 196.7 uV |
 
-More current shortens both parts. Beyond about 15% the non-dominant poles of the fold and the
-sampler, which do not move with gm2, take the margin, and a longer nulling resistor buys it back
-at the cost of the resistor's noise. Attempt 4 is the closest to the stretch row, with ss_hot
-3.4 ns over, but it needs 0.15 mW more than the design has today and raises the noise, which
-has no room (see the noise section). The design stays at attempt 1, and the stretch row is
-printed unmet.
+More current shortens both parts of the settling, and the class-A sources set the pace once the
+fold is faster: attempts 6 and 7 meet 30 ns at every corner. They need 1.79 to 1.90 mW, and the
+longer nulling resistor that keeps their margin raises the noise to the edge of the 200 uV rows.
+Beyond about 15% more gm the non-dominant poles of the fold and the sampler, which do not move
+with gm2, take the margin (attempt 3). The design takes attempt 9, which keeps 4% of the power
+row, 3 uV of the physical noise row and 5 deg of margin at ff_hot. It meets 30 ns at tt, ss_cold
+and ff_hot and misses it by 3 ns at ss_hot, so the stretch row is printed unmet.
 
 # Bias current
 
