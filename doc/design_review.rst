@@ -192,8 +192,9 @@ Changes after the plan
 ----------------------
 
 The o1 reset to vo1ref, the replica refresh levels, the kick rows, the degenerated sinks and the
-output capacitors were read against the plan as built, with a finished sign-off run. R23 belongs
-to the margins of the unity-gain design and stays open with them.
+output capacitors were read against the plan as built, with a finished sign-off run. R23 to R25
+were closed with the margins of the unity-gain design (the design point of `make size TS=30n
+ESS=0.05 PM=70`, commit c84953a).
 
 .. list-table::
    :header-rows: 1
@@ -220,17 +221,23 @@ to the margins of the unity-gain design and stays open with them.
      - The noise bench reads the sampled charge through the kit's lvt switches about 19 % low in
        power, so with 2kT(Cs + Cp)/Cs^2 the total is 199 to 202 uV against 200 uV.
      - moderate
-     - Later, with the margins of the unity-gain design. Listed as noise_estimate_margin.
-     - noise bench printing the total with the physical kT/C, at most 200 uV at tt.
+     - The noise bench reads Cp at the track operating point and prints the total with the
+       sampled part from 2kT(Cs + Cp)/Cs^2 (vn_phys_uv), held to 200 uV at tt by the own row
+       noise_equipartition. The flip switches doubled again, which lowered the hold part by
+       about 5 uV. 191.5 uV in .noise and 197.3 uV with the physical kT/C, so both rows are met,
+       and the 190 uV aimed for is missed by 1.5 and 7.3 uV (runs/noise_attempts.md).
+     - noise bench at tt, extracted core (`signoff run`, commit c84953a); with 400 fF more on
+       each summing node noise_equipartition misses (212.5 uV) while the .noise row still passes.
    * - R24
      - The offset parts add up to about 0.92 mV at the OTA input, 1.4 to 1.5 mV at the output over
        beta 0.665 to 0.620. The row passes on its 30 seeds (1.37 mV), while 100 seeds give
        1.51 mV.
      - serious
-     - Not mended yet. ``make size`` prints each part. The common-mode shares are the largest
-       part after the pair because they carry 16 % of the sink in place of an eighth. The retune
-       comes with the margins of the unity-gain design, and offset_sigma_100_seeds is listed.
-     - ``make offset-mismatch`` (runs/offset_mismatch_tt.log, extracted core).
+     - The common-mode shares are eight 1.065 um units a side and carry about 8 % of the sink,
+       the degeneration resistors are 16 um wide, and the sinks are wider, so the parts beside the
+       pair fall from 0.31 to 0.24 mV at the input (``make size`` prints each). 100 seeds give
+       1.375 mV, with a 95 % interval of 1.21 to 1.60 mV, and the row's 30 seeds 1.37 mV.
+     - ``make offset-mismatch`` (runs/offset_mismatch_tt.log, extracted core, commit c84953a).
    * - R25
      - The single-finger refresh replicas set the output common mode and had never run under
        mismatch.

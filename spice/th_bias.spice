@@ -69,12 +69,13 @@ XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=30.69 $ size:rdeg*8  an eigh
 * the drivers that loop 1 sets. ngspice picks a model bin by a device's total width and evaluates it
 * at the finger width, so every replica here is a single finger above 7 um, in the wide bin of the
 * stage's fingers, at the stage's current density. The second driver finger is cascoded to the fold level,
-* which keeps it saturated where vbp2ref is low (ss_cold), and the source replica is narrower by the
-* factor that offsets its higher V_SD and its feed's lower V_DS at tt.
+* which keeps it saturated where vbp2ref is low (ss_cold). The source replica is as narrow as the
+* bin allows and the second driver finger 9% wider than the first, which offsets the replica's
+* higher V_SD and its feed's lower V_DS and centres the output common mode over the corners.
 XMbp5 vo1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=41.07 nf=4 ad=11.91 as=11.91 pd=84.46 ps=84.46 $ size:feed*0.2379  one driver replica's share of a side, 0.98/(4 x 1.03) of I2
 XMo1r vo1ref vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=13.22 nf=1 ad=3.834 as=3.834 pd=27.02 ps=27.02 $ size:drv*0.98/4x1  one driver finger at 0.98 of the stage's, the least that keeps XMp2r above 7 um
-XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=13.22 nf=1 ad=3.834 as=3.834 pd=27.02 ps=27.02 $ size:drv*0.98/4x1  a second driver finger, feeds the source replica
-XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=10.27 nf=2 ad=2.978 as=2.978 pd=21.7 ps=21.7 $ size:ocasc*0.2379
+XMo2r o2c vo1ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=14.44 nf=1 ad=4.188 as=4.188 pd=29.46 ps=29.46 $ size:drv*1.07/4x1  a second driver finger, 9% wider than XMo1r, so the source replica runs denser and the output common mode sits near VDD/2 over the corners
+XMo2c vbp2ref vbnc o2c vss sky130_fd_pr__nfet_01v8 L=0.5 W=11.21 nf=2 ad=3.251 as=3.251 pd=23.58 ps=23.58 $ size:ocasc*0.2597
 XMp2r vbp2ref vbp2ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.14 nf=1 ad=2.071 as=2.071 pd=14.86 ps=14.86 $ size:psrc*0.856/4x1  one source finger
 
 * DECOUPLING

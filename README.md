@@ -11,7 +11,7 @@ common-mode loop closes around each stage.
 
 ## Results
 
-Every figure below comes from the `signoff run` of every configuration at commit 192bc49
+Every figure below comes from the `signoff run` of every configuration at commit c84953a
 (`make test`, recorded by `make record` in `runs/record/`), the same records that
 `doc/datasheet.md` is generated from. The rows of `signoff/portage_hold.toml` simulate the
 extracted OTA core (th_fc_stage and th_out_stage, Magic, capacitance only) with the bias, CMFB and
@@ -21,64 +21,69 @@ bench named in the last column printed the figure. Rows still missed stand in `s
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.012 | 0.015 | 0.015 | 0.008 | extracted core | step |
-| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 30.52 | 34.24 | 37.45 | 33.48 | extracted core | step |
-| 0.1 % settling, stretch (ns) | at most 30 | 30.52 (missed) | 34.24 (missed) | 37.45 (missed) | 33.48 (missed) | extracted core | step |
-| Phase margin, differential loop (deg) | at least 60 | 71.3 | 79.4 | 73.9 | 64.5 | extracted core | loop_dm |
-| Phase margin, common-mode loops 1 and 2 (deg) | at least 60 | 86.5, 110.2 | 83.3, 106.4 | 87.3, 110.9 | 82.0, 105.7 | extracted core | loop_cm |
-| OTA DC gain in the hold configuration (dB) | at least 68 | 107.1 | 109.9 | 99.3 | 100.1 | extracted core | dcgain |
+| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.016 | 0.020 | 0.002 | 0.009 | extracted core | step |
+| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 27.93 | 27.43 | 32.96 | 28.96 | extracted core | step |
+| 0.1 % settling, stretch (ns) | at most 30 | 27.93 | 27.43 | 32.96 (missed) | 28.96 | extracted core | step |
+| Phase margin, differential loop (deg) | at least 60 | 73.1 | 82.8 | 77.2 | 65.5 | extracted core | loop_dm |
+| Phase margin, common-mode loops, the lower of 1 and 2 (deg) | at least 60 | 74.7 | 71.1 | 78.4 | 66.9 | extracted core | loop_cm |
+| OTA DC gain in the hold configuration (dB) | at least 68 | 106.0 | 108.1 | 97.5 | 97.7 | extracted core | dcgain |
 | Offset sigma, 30 fixed seeds, output-referred (mV) | at most 1.5 | 1.37 | | | | extracted core | offset |
-| Output noise, sampled and hold, rms (uV) | at most 200 | 193.7 | | | | extracted core | noise |
-| Power at 10 MS/s (mW) | at most 1.8 | 1.70 | | | | extracted core | power |
-| Start-up, output common mode within 20 mV (us) | at most 3 | 1.80 | 1.70 | 1.80 | 1.60 | extracted core | startup |
-| Model 0.1 % settling against the transistors (%) | at most 10 | 0.24 | | | | model, extracted core | model |
-| Model 0.1 % settling against the transistors, every corner (%) | at most 10 | 0.24 | 5.63 | 2.80 | 2.65 | model, extracted core | model |
-| SFDR of the held output near Nyquist, stretch (dB) | at least 66 | 106.5 | | | | model, extracted core | model |
-| Output common mode where the sample is read (mV) | at most 30 | 1.5 | 12.9 | 4.2 | 1.6 | extracted core | step |
-| Common-mode kick, ringing (%) | at most 8.8 | 0.008 | 0.004 | 0.004 | 0.009 | extracted core | loop_cm |
-| Common-mode kick, decay against the crossover | at most 2 | 1.22 | 1.25 | 1.18 | 1.33 | extracted core | loop_cm |
-| Common-mode return ratios at 1 kHz, loops 1 and 2 (dB) | at least 6 | 17.5, 20.4 | 16.0, 18.2 | 18.2, 21.5 | 13.7, 15.2 | extracted core | loop_cm |
+| Output noise, sampled and hold, rms (uV) | at most 200 | 191.5 | | | | extracted core | noise |
+| Output noise with the sampled part from 2kT(Cs + Cp)/Cs^2 (uV) | at most 200 | 197.3 | | | | extracted core | noise |
+| Power at 10 MS/s (mW), th_bias alone 160.5 uA | at most 1.8 | 1.73 | | | | extracted core | power |
+| Start-up, output common mode within 20 mV (us) | at most 3 | 2.30 | 2.00 | 1.90 | 2.40 | extracted core | startup |
+| Model 0.1 % settling against the transistors (%) | at most 10 | 0.90 | | | | model, extracted core | model |
+| Model 0.1 % settling against the transistors, every corner (%) | at most 10 | 0.90 | 4.31 | 2.20 | 4.20 | model, extracted core | model |
+| SFDR of the held output near Nyquist, stretch (dB) | at least 66 | 105.9 | | | | model, extracted core | model |
+| Output common mode where the sample is read (mV) | at most 30 | 2.3 | 18.6 | 11.0 | 3.4 | extracted core | step |
+| Common-mode kick, ringing (%) | at most 8.8 | 0 | 0 | 0 | 0 | extracted core | loop_cm |
+| Common-mode kick, decay against the crossover | at most 2 | 1.20 | 1.13 | 1.24 | 1.44 | extracted core | loop_cm |
+| Common-mode return ratio at 1 kHz, the lower of loops 1 and 2 (dB) | at least 6 | 12.1 | 10.8 | 14.1 | 8.5 | extracted core | loop_cm |
 | Input switch R spread, 0.31 to 1.31 V (Ohm) | at most 50 | 5.96 | | | | schematic | switch |
 | Largest bootstrap device voltage (V) | at most 1.95 | 1.89 | 1.84 | 1.75 | 2.08 (missed) | schematic | switch |
-| Tail V_SD above V_dsat (mV) | at least 50 | 140 | 118 | 141 | 112 | schematic | margins |
-| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 118 | 71 | 81 | 75 | schematic | margins |
+| Tail V_SD above V_dsat (mV) | at least 50 | 147 | 130 | 150 | 119 | schematic | margins |
+| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 80 | 53 | 59 | 55 | schematic | margins |
 
 The drawn blocks have their own configurations, with tt, ss_cold and ff_hot, from the same run:
 
 | Block | Row | tt | ss_cold | ff_hot | Area | Wiring |
 |---|---|---|---|---|---|---|
-| th_fc_stage | gm1 at least 1.1 mS | 1.38 | 1.60 | 1.25 | 20386 um2 | 1214 fF |
-| th_out_stage | Miller capacitance 2.5 to 3.7 pF a side | 3.17 | 3.55 | 2.81 | 7514 um2 | 515 fF |
+| th_fc_stage | gm1 at least 1.1 mS | 1.51 | 1.74 | 1.36 | 28830 um2 | 1370 fF |
+| th_out_stage | Miller capacitance 2.5 to 3.7 pF a side | 3.20 | 3.58 | 2.85 | 7499 um2 | 526 fF |
 
 signoff's own table marks the rows of `signoff/portage_hold.toml` "met on the schematic" although
 their benches simulate the extracted core (the `cells.spice` of each run holds the two cells
 "extracted by Magic"), which stands in `signoff/pending` as a tool item. The specification names
-the schematic for the dc gain and noise rows. On the schematic alone the same benches give 99.2 to
-109.9 dB of dc gain and 195.9 uV of noise (`signoff sim --schematic`, commit 7a2c2e0).
+the schematic for the dc gain and noise rows; on the schematic the noise bench gave 191.5 uV and
+197.2 uV with the physical kT/C at the noise design point before the last resize (`signoff sim
+--schematic`, runs/noise_attempts.md), and has not been repeated on this design.
 
-The noise row is judged on the .noise estimate of the noise bench, which puts the sampled charge at
-100.9 uV. The model takes it as 2kT/(beta Cs), 115.6 uV, and its total is 201.9 uV
-(`runs/model/tt.txt`). The kit's .noise reads an lvt switch's kT/C about 19% low in power, so the
-margin of the noise row is within the spread of the two estimates, as `signoff/pending` says.
+The noise row is judged on the .noise estimate of the noise bench, whose sampled part comes
+through the kit's lvt switches, which read about 19% low in power. The bench also prints the
+total with the sampled part from 2kT(Cs + Cp)/Cs^2, with Cp (494 fF) read at the track operating
+point, and the own row noise_equipartition holds that total to 200 uV. The model takes the sampled
+part as 2kT/(beta Cs) with the beta of its loop ratio at 1 kHz and gives 200.2 uV (`runs/model/tt.txt`).
 
-The model figures at the four corners are in `runs/model/` (`make model`, commit 7a222ef, the
-same circuits and benches). The model settles in 30.60, 36.17, 38.50 and 34.37 ns at tt, ss_cold,
-ss_hot and ff_hot, against 30.52, 34.24, 37.45 and 33.48 ns from the transistors. For a 4.84 MHz
-tone of 0.999 V in 64 coherent samples at tt the transistors give an SFDR of 106.3 dB and the
-model 106.8 dB (`make sfdr`, `runs/sfdr/tt.txt`, commit 3650589, extracted core). The largest spur
-of the transistors is the folded third harmonic. The model's own SFDR is 89.3 and 90.1 dB at
-ss_cold and ss_hot, where no transistor record has been run.
+The model figures at the four corners are in `runs/model/` (`make model`, the same circuits and
+benches). The model settles in 27.68, 28.61, 33.69 and 30.18 ns at tt, ss_cold, ss_hot and ff_hot,
+against 27.93, 27.43, 32.96 and 28.96 ns from the transistors. Its SFDR is 105.9, 92.9, 97.1 and
+100.2 dB there. For a 4.84 MHz tone of 0.999 V in 64 coherent samples at tt the transistors and the
+model are compared in `runs/sfdr/tt.txt` (`make sfdr`, extracted core).
 
 The rows judge the offset on the 30 fixed seeds that the specification names (1.37 mV). 100 fixed
-seeds of the same bench give 1.51 mV at tt, with a 95% interval of 1.33 to 1.75 mV for the sigma
-(`make offset-mismatch`, `runs/offset_mismatch_tt.log`, commit 2ede5e2, extracted core), which
-`signoff/pending` lists. Under 30 fixed seeds on the extracted core every seed settles within
-36.85 ns at ss_cold and 38.25 ns at ss_hot, and holds the output common mode within 22.95 and
-12.32 mV (`make step-mismatch-extracted`, `runs/step_mismatch_extracted_ss_cold.log` at commit
-2ede5e2 and `runs/step_mismatch_extracted_ss_hot.log` at commit 5a3e3ec). With each input 0.5 V
-from VDD/2 the summing plates dip to -0.61, -0.82, -0.67 and -0.75 V during start-up at tt,
+seeds of the same bench give 1.375 mV at tt, with a 95% interval of 1.21 to 1.60 mV for the sigma
+(`make offset-mismatch`, `runs/offset_mismatch_tt.log`, extracted core). The step under 30 fixed
+seeds on the extracted core is recorded in `runs/step_mismatch_extracted_ss_cold.log` and
+`runs/step_mismatch_extracted_ss_hot.log` (`make step-mismatch-extracted`). With each input 0.5 V
+from VDD/2 the summing plates dip to -0.56, -0.70, -0.65 and -0.45 V during start-up at tt,
 ss_cold, ss_hot and ff_hot (`benches/startup_full.spice`, `runs/startup_full.log`, extracted
 core). No row judges that dip yet, and `signoff/pending` lists it.
+
+The bias block draws 160.5 uA at tt, reference included (`bias_ua` of the power bench), against
+223 uA before the margins of the unity-gain design and the 100 uA aimed for, which
+`signoff/pending` lists. `make size TS=30n ESS=0.05 PM=70` reads PM as the least margin over the
+corners, aims the two-pole model at 76 deg at tt, and leaves `spice/` as it is: the netlists are
+what it writes.
 
 Outside CI the crossings of the specification's ranges meet every row but the bootstrap device
 voltage at 1.98 V (`runs/crossings.md`, commit 7a2c2e0). On the schematic the step under 30

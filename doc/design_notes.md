@@ -561,6 +561,12 @@ circuit. The best estimate of the sigma is now below the limit, while the 30 see
 row read above it on this draw. The row's own bench (`signoff sim signoff/portage_hold.toml
 offset --corner tt`) was not rerun, and its figure here is taken from seeds 1 to 30 above.
 
+On the final design point (commit c84953a, the stages resized by `make size` with the degeneration
+resistors at 0.12 V over the main sink, the bias and sampler changes of this release), the same
+command gives 1.375 mV over 100 seeds, with a mean of 0.006 mV and a 95% interval of 1.21 to
+1.60 mV (runs/offset_mismatch_tt.log), and the row's own 30 seeds give 1.37 mV (`signoff run`).
+`make size` puts 0.900 mV at the OTA input, 0.868 mV of it in the pair and 0.158 mV in the shares.
+
 ## Loop-1 replica at an eighth of one side
 
 The replica in th_bias is now an eighth of a first-stage half and draws about 24 uA in place of
@@ -893,3 +899,16 @@ the same mode and models, the separate-supply deck of attempt 3 gives 171.43 uA 
 deck without that mode, which is how 223.2 uA was measured. The final netlist gives 177.70 uA in
 place with that mode. A scratch copy of attempt 3 with one more 10 uA branch (a vbp copy into an
 NMOS diode) printed 181.03 uA, 9.87 uA more.
+
+## Bias current of the final design
+
+The fold's replica became an eighth of one side (about 24 uA in place of 50.6 uA), the loop-2
+replicas carry 0.238 of I2 each at the drivers' 167 uA (about 40 uA each, against 34.8 and 33.6 uA
+in attempt 4, because the sources at gm/ID 7 set the bound now), and the NMOS cascode stack
+lifts the fold level by 7 mV in place of 40 mV. The power bench of the final design prints
+bias_ua = 160.5 uA and p_mw = 1.733 at tt (`signoff run signoff/portage_hold.toml`, extracted core,
+commit c84953a). That is 63 uA less than at 00d8b37 and still 60 uA over the 100 uA aimed for,
+which signoff/pending lists with this figure. The two loop-2 branches (about 80 uA) and the
+fold's replica (about 24 uA) alone exceed 100 uA, and neither can shrink without leaving the
+stage's model bin, unless the output stage's devices get wider, which costs C1 and the second
+pole.
