@@ -242,11 +242,15 @@ ESS=0.05 PM=70`, commit c84953a).
      - The single-finger refresh replicas set the output common mode and had never run under
        mismatch.
      - minor
-     - None needed. Every one of 30 seeds holds the 30 mV row (worst 22.95 mV at ss_cold and
-       12.32 mV at ss_hot) and settles within 40 ns (worst 36.85 and 38.25 ns). The margin at
-       ss_cold is small (mean 13.2 mV, sigma 5.6 mV).
+     - At the margins of the unity-gain design the first run put 4 of 26 seeds above 30 mV at
+       ss_cold (worst 40.1 mV), because the drivers at gm/ID 15 and the smaller fold replica
+       amplify the replicas' errors. The second driver finger of the loop-2 replica is now 9 %
+       wider, which centres ss_cold. Every one of 30 seeds holds the row (worst 28.09 mV at
+       ss_cold and 16.26 mV at ss_hot) and settles within 40 ns (worst 33.52 and 35.31 ns). The
+       margin at ss_cold is small, and ff_hot now ends each hold 17 mV from VDD/2.
      - ``make step-mismatch-extracted`` at ss_cold and ss_hot
-       (runs/step_mismatch_extracted_ss_cold.log, runs/step_mismatch_extracted_ss_hot.log).
+       (runs/step_mismatch_extracted_ss_cold.log, runs/step_mismatch_extracted_ss_hot.log,
+       commit 747bd19).
    * - R26
      - With full-scale inputs the summing plates reach -0.61 V at tt, -0.82 V at ss_cold,
        -0.67 V at ss_hot and -0.75 V at ff_hot during start-up, and -0.26 V at each full-scale

@@ -11,7 +11,7 @@ common-mode loop closes around each stage.
 
 ## Results
 
-Every figure below comes from the `signoff run` of every configuration at commit c84953a
+Every figure below comes from the `signoff run` of every configuration at commit 747bd19
 (`make test`, recorded by `make record` in `runs/record/`), the same records that
 `doc/datasheet.md` is generated from. The rows of `signoff/portage_hold.toml` simulate the
 extracted OTA core (th_fc_stage and th_out_stage, Magic, capacitance only) with the bias, CMFB and
@@ -21,28 +21,28 @@ bench named in the last column printed the figure. Rows still missed stand in `s
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.016 | 0.020 | 0.002 | 0.009 | extracted core | step |
-| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 27.93 | 27.43 | 32.96 | 28.96 | extracted core | step |
-| 0.1 % settling, stretch (ns) | at most 30 | 27.93 | 27.43 | 32.96 (missed) | 28.96 | extracted core | step |
-| Phase margin, differential loop (deg) | at least 60 | 73.1 | 82.8 | 77.2 | 65.5 | extracted core | loop_dm |
-| Phase margin, common-mode loops, the lower of 1 and 2 (deg) | at least 60 | 74.7 | 71.1 | 78.4 | 66.9 | extracted core | loop_cm |
-| OTA DC gain in the hold configuration (dB) | at least 68 | 106.0 | 108.1 | 97.5 | 97.7 | extracted core | dcgain |
+| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.015 | 0.020 | 0.002 | 0.016 | extracted core | step |
+| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 27.92 | 27.43 | 33.01 | 28.92 | extracted core | step |
+| 0.1 % settling, stretch (ns) | at most 30 | 27.92 | 27.43 | 33.01 (missed) | 28.92 | extracted core | step |
+| Phase margin, differential loop (deg) | at least 60 | 72.9 | 82.3 | 77.0 | 65.2 | extracted core | loop_dm |
+| Phase margin, common-mode loops, the lower of 1 and 2 (deg) | at least 60 | 72.3 | 68.2 | 76.3 | 62.1 | extracted core | loop_cm |
+| OTA DC gain in the hold configuration (dB) | at least 68 | 106.0 | 108.1 | 97.5 | 97.6 | extracted core | dcgain |
 | Offset sigma, 30 fixed seeds, output-referred (mV) | at most 1.5 | 1.37 | | | | extracted core | offset |
-| Output noise, sampled and hold, rms (uV) | at most 200 | 191.5 | | | | extracted core | noise |
-| Output noise with the sampled part from 2kT(Cs + Cp)/Cs^2 (uV) | at most 200 | 197.3 | | | | extracted core | noise |
-| Power at 10 MS/s (mW), th_bias alone 160.5 uA | at most 1.8 | 1.73 | | | | extracted core | power |
-| Start-up, output common mode within 20 mV (us) | at most 3 | 2.30 | 2.00 | 1.90 | 2.40 | extracted core | startup |
-| Model 0.1 % settling against the transistors (%) | at most 10 | 0.90 | | | | model, extracted core | model |
-| Model 0.1 % settling against the transistors, every corner (%) | at most 10 | 0.90 | 4.31 | 2.20 | 4.20 | model, extracted core | model |
+| Output noise, sampled and hold, rms (uV) | at most 200 | 191.4 | | | | extracted core | noise |
+| Output noise with the sampled part from 2kT(Cs + Cp)/Cs^2 (uV) | at most 200 | 197.2 | | | | extracted core | noise |
+| Power at 10 MS/s (mW), th_bias alone 163.8 uA | at most 1.8 | 1.74 | | | | extracted core | power |
+| Start-up, output common mode within 20 mV (us) | at most 3 | 2.70 | 1.90 | 2.50 | 3.00 | extracted core | startup |
+| Model 0.1 % settling against the transistors (%) | at most 10 | 0.83 | | | | model, extracted core | model |
+| Model 0.1 % settling against the transistors, every corner (%) | at most 10 | 0.83 | 5.98 | 2.54 | 5.15 | model, extracted core | model |
 | SFDR of the held output near Nyquist, stretch (dB) | at least 66 | 105.9 | | | | model, extracted core | model |
-| Output common mode where the sample is read (mV) | at most 30 | 2.3 | 18.6 | 11.0 | 3.4 | extracted core | step |
+| Output common mode where the sample is read (mV) | at most 30 | 10.9 | 7.6 | 5.2 | 10.8 | extracted core | step |
 | Common-mode kick, ringing (%) | at most 8.8 | 0 | 0 | 0 | 0 | extracted core | loop_cm |
-| Common-mode kick, decay against the crossover | at most 2 | 1.20 | 1.13 | 1.24 | 1.44 | extracted core | loop_cm |
-| Common-mode return ratio at 1 kHz, the lower of loops 1 and 2 (dB) | at least 6 | 12.1 | 10.8 | 14.1 | 8.5 | extracted core | loop_cm |
+| Common-mode kick, decay against the crossover | at most 2 | 1.24 | 1.14 | 1.27 | 1.72 | extracted core | loop_cm |
+| Common-mode return ratio at 1 kHz, the lower of loops 1 and 2 (dB) | at least 6 | 10.9 | 9.5 | 12.9 | 7.0 | extracted core | loop_cm |
 | Input switch R spread, 0.31 to 1.31 V (Ohm) | at most 50 | 5.96 | | | | schematic | switch |
 | Largest bootstrap device voltage (V) | at most 1.95 | 1.89 | 1.84 | 1.75 | 2.08 (missed) | schematic | switch |
-| Tail V_SD above V_dsat (mV) | at least 50 | 147 | 130 | 150 | 119 | schematic | margins |
-| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 80 | 53 | 59 | 55 | schematic | margins |
+| Tail V_SD above V_dsat (mV) | at least 50 | 134 | 118 | 135 | 105 | schematic | margins |
+| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 80 | 53 | 58 | 54 | schematic | margins |
 
 The drawn blocks have their own configurations, with tt, ss_cold and ff_hot, from the same run:
 
@@ -60,26 +60,27 @@ the schematic for the dc gain and noise rows; on the schematic the noise bench g
 
 The noise row is judged on the .noise estimate of the noise bench, whose sampled part comes
 through the kit's lvt switches, which read about 19% low in power. The bench also prints the
-total with the sampled part from 2kT(Cs + Cp)/Cs^2, with Cp (494 fF) read at the track operating
+total with the sampled part from 2kT(Cs + Cp)/Cs^2, with Cp (504 fF) read at the track operating
 point, and the own row noise_equipartition holds that total to 200 uV. The model takes the sampled
-part as 2kT/(beta Cs) with the beta of its loop ratio at 1 kHz and gives 200.2 uV (`runs/model/tt.txt`).
+part as 2kT/(beta Cs) with the beta of its loop ratio at 1 kHz and gives 200.1 uV (`runs/model/tt.txt`).
 
 The model figures at the four corners are in `runs/model/` (`make model`, the same circuits and
-benches). The model settles in 27.68, 28.61, 33.69 and 30.18 ns at tt, ss_cold, ss_hot and ff_hot,
-against 27.93, 27.43, 32.96 and 28.96 ns from the transistors. Its SFDR is 105.9, 92.9, 97.1 and
-100.2 dB there. For a 4.84 MHz tone of 0.999 V in 64 coherent samples at tt the transistors and the
+benches). The model settles in 27.68, 29.06, 33.85 and 30.41 ns at tt, ss_cold, ss_hot and ff_hot,
+against 27.92, 27.43, 33.01 and 28.92 ns from the transistors. Its SFDR is 105.9, 92.8, 97.1 and
+100.1 dB there. For a 4.84 MHz tone of 0.999 V in 64 coherent samples at tt the transistors and the
 model are compared in `runs/sfdr/tt.txt` (`make sfdr`, extracted core).
 
 The rows judge the offset on the 30 fixed seeds that the specification names (1.37 mV). 100 fixed
 seeds of the same bench give 1.375 mV at tt, with a 95% interval of 1.21 to 1.60 mV for the sigma
-(`make offset-mismatch`, `runs/offset_mismatch_tt.log`, extracted core). The step under 30 fixed
-seeds on the extracted core is recorded in `runs/step_mismatch_extracted_ss_cold.log` and
-`runs/step_mismatch_extracted_ss_hot.log` (`make step-mismatch-extracted`). With each input 0.5 V
+(`make offset-mismatch`, `runs/offset_mismatch_tt.log`, extracted core). Under 30 fixed seeds on
+the extracted core every seed settles within 33.52 ns at ss_cold and 35.31 ns at ss_hot, and holds
+the output common mode within 28.09 and 16.26 mV (`make step-mismatch-extracted`,
+`runs/step_mismatch_extracted_ss_cold.log` and `runs/step_mismatch_extracted_ss_hot.log`). With each input 0.5 V
 from VDD/2 the summing plates dip to -0.56, -0.70, -0.65 and -0.45 V during start-up at tt,
 ss_cold, ss_hot and ff_hot (`benches/startup_full.spice`, `runs/startup_full.log`, extracted
 core). No row judges that dip yet, and `signoff/pending` lists it.
 
-The bias block draws 160.5 uA at tt, reference included (`bias_ua` of the power bench), against
+The bias block draws 163.8 uA at tt, reference included (`bias_ua` of the power bench), against
 223 uA before the margins of the unity-gain design and the 100 uA aimed for, which
 `signoff/pending` lists. `make size TS=30n ESS=0.05 PM=70` reads PM as the least margin over the
 corners, aims the two-pole model at 76 deg at tt, and leaves `spice/` as it is: the netlists are

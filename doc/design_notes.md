@@ -905,10 +905,55 @@ NMOS diode) printed 181.03 uA, 9.87 uA more.
 The fold's replica became an eighth of one side (about 24 uA in place of 50.6 uA), the loop-2
 replicas carry 0.238 of I2 each at the drivers' 167 uA (about 40 uA each, against 34.8 and 33.6 uA
 in attempt 4, because the sources at gm/ID 7 set the bound now), and the NMOS cascode stack
-lifts the fold level by 7 mV in place of 40 mV. The power bench of the final design prints
-bias_ua = 160.5 uA and p_mw = 1.733 at tt (`signoff run signoff/portage_hold.toml`, extracted core,
-commit c84953a). That is 63 uA less than at 00d8b37 and still 60 uA over the 100 uA aimed for,
+lifts the fold level by 7 mV in place of 40 mV. The power bench prints bias_ua = 160.5 uA and
+p_mw = 1.733 at tt at commit c84953a, and 163.8 uA and 1.737 mW once the second driver finger of
+the loop-2 replica is 9% wider (below) (`signoff run signoff/portage_hold.toml`, extracted core,
+commit 747bd19). That is 59 uA less than at 00d8b37 and still 64 uA over the 100 uA aimed for,
 which signoff/pending lists with this figure. The two loop-2 branches (about 80 uA) and the
 fold's replica (about 24 uA) alone exceed 100 uA, and neither can shrink without leaving the
 stage's model bin, unless the output stage's devices get wider, which costs C1 and the second
 pole.
+
+# Output common mode under mismatch
+
+The step under 30 seeds at ss_cold (`make step-mismatch-extracted CORNER=ss_cold`) on commit
+c84953a put 4 of the 26 seeds that finished above the 30 mV row, with the worst polarity at
+21.1 mV on average, a spread of 12.0 mV and 40.1 mV at worst, where the same netlist gave 18.6 mV
+without mismatch. Both the offset of the levels and their spread had grown with this release:
+- The output common mode moves by gm_drv/gm_src = 15/7 times an error of vo1ref or of loop 1's
+  level at o1, against 12/7 with the drivers at gm/ID 12.
+- The fold's replica is an eighth of a side and its share unit carries about 2 uA, so a current
+  error of its tail or sink finger moves vbn1ref by that error over a small gm.
+
+The nominal level came back with the loop-2 replica. A wider source replica moved the common mode
+up by about 7 mV per 5% at every corner, and XMp2r cannot get narrower without leaving its model
+bin, so the second driver finger XMo2r is made wider than the first instead, which makes the
+source replica denser in the same way. On the extracted core (`signoff sim
+signoff/portage_hold.toml step --corner tt,ss_cold,ss_hot,ff_hot`), the worse polarity reads:
+
+| XMo2r against XMo1r | tt (mV) | ss_cold (mV) | ss_hot (mV) | ff_hot (mV) |
+|---|---|---|---|---|
+| 1.00 (commit c84953a) | 2.3 | 18.6 | 11.0 | 3.4 |
+| 1.09 (this design) | 10.9 | 7.6 | 5.2 | 10.8 |
+| 1.13 | 16.5 | 5.4 | 11.1 | 16.8 |
+
+With 1.09 the 30 seeds at ss_cold all hold the row, at 28.09 mV at worst and 33.52 ns of settling,
+and at ss_hot at 16.26 mV and 35.31 ns (`make step-mismatch-extracted`, commit 747bd19,
+runs/step_mismatch_extracted_ss_cold.log and runs/step_mismatch_extracted_ss_hot.log). A main
+sink of 1.42 I_D1 in place of 1.485, which gives the shares about 12% of the sink and more gm, was
+tried on a scratch copy (7.0 mV at ss_cold, 10.5 mV at tt) but not run under mismatch, and is not
+in the design.
+
+The retune leaves three figures with little room, all at ff_hot, where the output common mode now
+ends each hold 17 mV above VDD/2 (it was within 1 mV before):
+- The start-up row reads 3.00 us against 3 us, because its criterion is the common mode within
+  20 mV of VDD/2 at the end of every hold (2.40 us at commit c84953a).
+- The return ratios at 1 kHz are 7.0 and 7.4 dB for loops 1 and 2 against 6 dB (8.5 dB at
+  c84953a, 13.7 dB before this release). The positive path through the sampling capacitors
+  reads 353 below zero at 1 kHz there, against 80 to 243 before.
+- The kick of loop 1 decays in 1.72 times 1 / (2 pi f_c) against 2, with 62.1 deg of margin.
+
+Every row is met (`signoff run signoff/portage_hold.toml`, commit 747bd19). A replica whose
+drains sit where the stage's do (VDD/2 for the drivers and sources, against about 0.4 V and 1.2 V
+in the replica today) should track the supply better than the width trim used here, which
+moves every corner alike, and has not been tried.
