@@ -50,11 +50,8 @@ HIGH_PO_HEAD_SLOPE = 6.300e-2  # um^0.5, sw_mm_sky130_fd_pr__res_generic_po_head
 
 # FOLD AS DRAWN
 DEGENERATION_V = 0.12          # V across each main sink's resistor
-# The main sinks carry 1.42 I_D1, set by their resistors, so that the shares keep about a tenth
-# of the sink current and loop 1 its gain at the crossings (3 dB at 1 kHz at ff_cold_1v98 with
-# 1.485, 7.9 dB with 1.42).
-MAIN_SINK = 1.42               # main sink current over I_D1
-SHARE_FRACTION = 0.12          # of each side's sink current, in the common-mode shares (tt hold, estimated)
+MAIN_SINK = 1.485              # main sink current over I_D1, set by its resistor
+SHARE_FRACTION = 0.08          # of each side's sink current, in the common-mode shares (tt hold)
 BUDGET_NETLIST = "th_fc_stage.spice"
 BUDGET_DEVICES = {"pair": "XMinp", "load": "XMldp", "sink": "XMsinkp", "degeneration": "XRdegp",
                   "share": "XMsinkcp"}

@@ -61,7 +61,7 @@ XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=11.74 nf=1 ad=3.405
 XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.04 nf=1 ad=2.332 as=2.332 pd=16.66 ps=16.66 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
 XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=14.02 nf=2 ad=4.066 as=4.066 pd=29.2 ps=29.2 $ size:sink*0.84/16x2
 XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71 $ one of the eight units of the common-mode share, diode through XMrnc
-XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=32.15 $ size:rdeg*8  an eighth-width XRdegp, eight times its resistance with the heads counted
+XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=30.69 $ size:rdeg*8  an eighth-width XRdegp, eight times its resistance with the heads counted
 
 * LOOP 2 REFRESH LEVELS
 * vo1ref is the V_GS of one driver finger at its share of the stage current. vbp2ref is the V_SG of

@@ -308,11 +308,11 @@ def test_budget_parts_by_hand(design):
     # pair: sqrt(2) 5.856 mV um / sqrt(148.18 um 0.61 um) = 0.8711 mV
     assert parts["pair"] == pytest.approx(0.8711e-3, rel=1e-3)
 
-    # Main sink 0.12 V / 713.81 Ohm = 168.1 uA, shares 0.12 / 0.88 of that, load the rest
+    # Main sink 0.12 V / 713.81 Ohm = 168.1 uA, shares 0.08 / 0.92 of that, load the rest
     _, _, _, sink_current, sink_gm_id = budget.devices["sinks"]
     _, _, _, load_current, load_gm_id = budget.devices["loads"]
     assert sink_current == pytest.approx(168.11e-6, rel=1e-3)
-    assert load_current == pytest.approx(sink_current / 0.88 - design.id1, rel=1e-9)
+    assert load_current == pytest.approx(sink_current / 0.92 - design.id1, rel=1e-9)
 
     # Load: sqrt(2) 5.856 mV um / sqrt(231.99 um 4 um) gm_load / gm1
     load_part = 2 ** 0.5 * 5.856e-3 / (231.99 * 4) ** 0.5 * load_gm_id * load_current / budget.gm1

@@ -67,8 +67,10 @@ part as 2kT/(beta Cs) with the beta of its loop ratio at 1 kHz and gives 200.1 u
 The model figures at the four corners are in `runs/model/` (`make model`, the same circuits and
 benches). The model settles in 27.68, 29.06, 33.85 and 30.41 ns at tt, ss_cold, ss_hot and ff_hot,
 against 27.92, 27.43, 33.01 and 28.92 ns from the transistors. Its SFDR is 105.9, 92.8, 97.1 and
-100.1 dB there. For a 4.84 MHz tone of 0.999 V in 64 coherent samples at tt the transistors and the
-model are compared in `runs/sfdr/tt.txt` (`make sfdr`, extracted core).
+100.1 dB there. For a 4.84 MHz tone of 0.999 V in 64 coherent samples at tt the transistors gave
+106.3 dB and the model 106.8 dB at commit 3650589 (`make sfdr`, `runs/sfdr/tt.txt`, extracted
+core). On this design `make sfdr` refuses its record, because the held samples miss the
+steady-state check by 14.5 uV against 10 uV, which `signoff/pending` lists.
 
 The rows judge the offset on the 30 fixed seeds that the specification names (1.37 mV). 100 fixed
 seeds of the same bench give 1.375 mV at tt, with a 95% interval of 1.21 to 1.60 mV for the sigma

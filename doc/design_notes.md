@@ -937,23 +937,34 @@ signoff/portage_hold.toml step --corner tt,ss_cold,ss_hot,ff_hot`), the worse po
 | 1.09 (this design) | 10.9 | 7.6 | 5.2 | 10.8 |
 | 1.13 | 16.5 | 5.4 | 11.1 | 16.8 |
 
-With 1.09 the 30 seeds at ss_cold all hold the row, at 28.09 mV at worst and 33.52 ns of settling,
-and at ss_hot at 16.26 mV and 35.31 ns (`make step-mismatch-extracted`, commit 747bd19,
-runs/step_mismatch_extracted_ss_cold.log and runs/step_mismatch_extracted_ss_hot.log). A main
-sink of 1.42 I_D1 in place of 1.485, which gives the shares about 12% of the sink and more gm, was
-tried on a scratch copy (7.0 mV at ss_cold, 10.5 mV at tt) but not run under mismatch, and is not
-in the design.
+With 1.09 the 30 seeds at ss_cold all held the row, at 28.09 mV at worst, and at ss_hot at
+16.26 mV (`make step-mismatch-extracted`, commit 747bd19). But ff_hot then ended each hold 17 mV
+above VDD/2, and three figures there kept little room: the start-up (3.00 us against 3 us, because
+its criterion is the common mode within 20 mV at the end of every hold), the return ratios at
+1 kHz (7.0 and 7.4 dB against 6 dB) and the kick of loop 1 (1.72 against 2). The crossings showed
+more: at ff_cold_1v98 loop 1 kept 48.4 deg of margin and 3.2 dB of return ratio, and at
+ss_hot_low_rc 54.0 deg and 5.2 dB (`signoff sim runs/crossings.toml`, schematic).
 
-The retune leaves three figures with little room, all at ff_hot, where the output common mode now
-ends each hold 17 mV above VDD/2 (it was within 1 mV before):
-- The start-up row reads 3.00 us against 3 us, because its criterion is the common mode within
-  20 mV of VDD/2 at the end of every hold (2.40 us at commit c84953a).
-- The return ratios at 1 kHz are 7.0 and 7.4 dB for loops 1 and 2 against 6 dB (8.5 dB at
-  c84953a, 13.7 dB before this release). The positive path through the sampling capacitors
-  reads 353 below zero at 1 kHz there, against 80 to 243 before.
-- The kick of loop 1 decays in 1.72 times 1 / (2 pi f_c) against 2, with 62.1 deg of margin.
+Loop 1 had lost gain with the shares at 8% of the sink. With the main sinks at 1.42 I_D1 in place
+of 1.485 (MAIN_SINK in portage_hold/size.py, which sets the degeneration resistors) the shares
+keep about 12%. This gave 64.7 deg and 7.9 dB at ff_cold_1v98, 56.9 deg and 6.1 dB at
+ss_hot_low_rc, and at ff_hot 64.8 deg, 8.1 dB and a kick decay of 1.46, with the start-up at 2.90 us
+there and 1.16 mV of offset over the row's 30 seeds. But the overshoot after the slew at ff_hot
+then rose through the 0.1% band in the transistors and not in the model, whose settling came out
+18.7% apart (`signoff run`, commit e27ae2a). The design stays at 1.485, and signoff/pending lists
+the crossings. The model's settling is a poor figure for agreement wherever an overshoot peak
+lies near the band: at ss_cold on commit 6b6ffa8 a recovery 1.25 times longer moved the model's
+settling from 21.4 to 31.4 ns, with the transistors at 29.2 ns between.
 
-Every row is met (`signoff run signoff/portage_hold.toml`, commit 747bd19). A replica whose
-drains sit where the stage's do (VDD/2 for the drivers and sources, against about 0.4 V and 1.2 V
-in the replica today) should track the supply better than the width trim used here, which
-moves every corner alike, and has not been tried.
+# Transistor record for the SFDR
+
+`make sfdr` refuses its record on this release. The post script of benches/sfdr_record.spice checks
+that the first held samples are the opposite of those half a record later, since bin 31 of 64
+turns by 31 half periods there, and the record read 13.9 uV of difference at commit c84953a and
+14.5 uV at 747bd19, whose bench warmed up for sixteen periods in place of eight, against its
+10 uV. The bench is back at eight periods. Because more warm-up did not shrink it, the difference is no start-up transient. It may
+be an even-order residue of the held samples, which does not change sign with the input, at about
+-97 dB of the full scale, and the check cannot tell it from a drift. Neither was looked into
+further. runs/sfdr/tt.txt keeps the record of commit 3650589 (106.3 dB through the transistors,
+106.8 dB in the model), and signoff/pending lists the missing record. The model's SFDR at tt is
+105.9 dB on this design (runs/model/tt.txt).
