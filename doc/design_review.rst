@@ -46,8 +46,8 @@ point closed R4 and S1. Rows marked "later" name a part that is not built yet an
      - serious
      - Cc 3 pF per side; the noise bench integrates the sampled charge and both stages. The fold
        sinks are degenerated and each output carries 0.5 pF more, which meets the limit with
-       193.7 uV on the extracted core (signoff run at commit e13fe0c). The model's 2kT/(beta Cs)
-       gives 201.9 uV, listed as noise_estimate_margin.
+       193.7 uV on the extracted core (signoff run at commit e13fe0c). The physical kT/C is now
+       judged by its own row (R23): 197.2 uV at commit 747bd19.
      - noise bench at tt with sampled, first-stage and output-stage parts; noise_parts by device;
        the model bench's noise figures.
    * - R5
@@ -194,7 +194,7 @@ Changes after the plan
 The o1 reset to vo1ref, the replica refresh levels, the kick rows, the degenerated sinks and the
 output capacitors were read against the plan as built, with a finished sign-off run. R23 to R25
 were closed with the margins of the unity-gain design (the design point of `make size TS=30n
-ESS=0.05 PM=70`, commit c84953a).
+ESS=0.05 PM=70`, commit 747bd19).
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +224,9 @@ ESS=0.05 PM=70`, commit c84953a).
      - The noise bench reads Cp at the track operating point and prints the total with the
        sampled part from 2kT(Cs + Cp)/Cs^2 (vn_phys_uv), held to 200 uV at tt by the own row
        noise_equipartition. The flip switches doubled again, which lowered the hold part by
-       about 5 uV. 191.5 uV in .noise and 197.3 uV with the physical kT/C, so both rows are met,
-       and the 190 uV aimed for is missed by 1.5 and 7.3 uV (runs/noise_attempts.md).
-     - noise bench at tt, extracted core (`signoff run`, commit c84953a); with 400 fF more on
+       about 5 uV. 191.4 uV in .noise and 197.2 uV with the physical kT/C, so both rows are met,
+       and the 190 uV aimed for is missed by 1.4 and 7.2 uV (runs/noise_attempts.md).
+     - noise bench at tt, extracted core (`signoff run`, commit 747bd19); with 400 fF more on
        each summing node noise_equipartition misses (212.5 uV) while the .noise row still passes.
    * - R24
      - The offset parts add up to about 0.92 mV at the OTA input, 1.4 to 1.5 mV at the output over
@@ -237,7 +237,7 @@ ESS=0.05 PM=70`, commit c84953a).
        the degeneration resistors are 16 um wide, and the sinks are wider, so the parts beside the
        pair fall from 0.31 to 0.24 mV at the input (``make size`` prints each). 100 seeds give
        1.375 mV, with a 95 % interval of 1.21 to 1.60 mV, and the row's 30 seeds 1.37 mV.
-     - ``make offset-mismatch`` (runs/offset_mismatch_tt.log, extracted core, commit c84953a).
+     - ``make offset-mismatch`` (runs/offset_mismatch_tt.log, extracted core, commit 747bd19).
    * - R25
      - The single-finger refresh replicas set the output common mode and had never run under
        mismatch.
@@ -252,9 +252,9 @@ ESS=0.05 PM=70`, commit c84953a).
        (runs/step_mismatch_extracted_ss_cold.log, runs/step_mismatch_extracted_ss_hot.log,
        commit 747bd19).
    * - R26
-     - With full-scale inputs the summing plates reach -0.61 V at tt, -0.82 V at ss_cold,
-       -0.67 V at ss_hot and -0.75 V at ff_hot during start-up, and -0.26 V at each full-scale
-       hold at ss_cold.
+     - With full-scale inputs the summing plates reach -0.56 V at tt, -0.70 V at ss_cold,
+       -0.65 V at ss_hot and -0.45 V at ff_hot during start-up (-0.61 to -0.82 V before the
+       margins of the unity-gain design), and -0.26 V at each full-scale hold at ss_cold.
      - moderate
      - Not mended yet. The sampler is to be held in track until the bias has settled, with a row
        on the lowest plate voltage. Listed as startup_summing_excursion.

@@ -134,7 +134,7 @@ running, at commit 5018a3e, one target after the other (JOBS=4).
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from `runs/record/`, `runs/model/` and its own `signoff sim` runs in `DATASHEET_RUNS` (default `build/datasheet`), on `JOBS` cores | 3.5 min |
 
 `make model`, `make sfdr` and the two mismatch targets record their run even when a row misses,
-and then exit non-zero like `make bench` (`make offset-mismatch` does so today, since 100 seeds give 1.51 mV). A record that would repeat the figures of the one in
+and then exit non-zero like `make bench`. `make sfdr` records nothing today, because its post script refuses the record (see `signoff/pending`). A record that would repeat the figures of the one in
 the tree is left as it is, so a rerun on the same design leaves `git status` clean.
 
 `python3 -m portage_hold.corners build/signoff/NAME/spec/values.csv signoff/NAME.toml` prints the
