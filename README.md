@@ -11,7 +11,7 @@ common-mode loop closes around each stage.
 
 ## Results
 
-Every figure below comes from the `signoff run` of every configuration at commit 747bd19
+Every figure below comes from the `signoff run` of every configuration at commit 070c5bd
 (`make test`, recorded by `make record` in `runs/record/`), the same records that
 `doc/datasheet.md` is generated from. The rows of `signoff/portage_hold.toml` simulate the
 extracted OTA core (th_fc_stage and th_out_stage, Magic, capacitance only) with the bias, CMFB and
@@ -120,7 +120,7 @@ running, at commit 5018a3e, one target after the other (JOBS=4).
 | Target | What it does | Time |
 |---|---|---|
 | `make bench` | step, loop_dm, loop_cm, noise and offset (30 seeds) at `CORNER`, on the extracted core | 2.5 min at tt, 2.7 min at ss_cold |
-| `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` | 8.5 min (timed in the work tree at commit 1b4e4d1) |
+| `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` | 11 min for the whole of `.ci/run` on a fresh clone at commit 4e75b82, beside one 2-core bench run |
 | `make size TS=30n ESS=0.05 PM=70` | solves the settling model for PM as the least margin over the corners (76 deg at tt in the two-pole model), writes the sizes into the tagged lines of `spice/`, and prints the offset estimate part by part (pair, loads, sinks, degeneration resistors, common-mode shares) at the OTA input and the output | 2 s |
 | `make layout extract` | draws the OTA core into `build/gds/`, runs DRC in KLayout, extraction in Magic and LVS in netgen on both drawn cells through signoff, then the step on the extracted core at `CORNER` | 1 min |
 | `make model CORNER=ff` | fits and runs the model at the corner (extracted core), prints its figures and records them in `runs/model/CORNER.txt`; a rerun with the same figures leaves the record as it is | 2 min |
