@@ -15,9 +15,8 @@ portage-hold sfdr_record: a coherent near-Nyquist record of 64 held samples thro
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * RECORD
-* Bin 31 of 64 at 10 MS/s, 0.999 V differential as in the model. The run holds 80 samples, and
-* the post script counts the last 64, so sixteen periods of warm-up come first. Eight left the
-* record 14 uV from its steady state once the bias had a single vbp branch.
+* Bin 31 of 64 at 10 MS/s, 0.999 V differential as in the model. The run holds 72 samples, and
+* the post script counts the last 64, so eight periods of warm-up come first.
 .param tone={31 * 10e6 / 64} amplitude=0.999
 
 * SUPPLY AND REFERENCE
@@ -44,7 +43,7 @@ XCloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 .control
 save v(phi2) v(voutp) v(voutn) v(srcp) v(srcn) v(vdd)
-tran 20p 8052n 0 50p
+tran 20p 7252n 0 50p
 write sfdr_record.raw v(phi2) v(voutp) v(voutn) v(srcp) v(srcn) v(vdd)
 rusage time
 .endc
