@@ -474,6 +474,22 @@ PARAMETER = re.compile(r"(?<![\w.])(W|L|nf|ad|as|pd|ps)(\s*=\s*)(\{[^}]*\}|'[^']
                        re.IGNORECASE)
 
 
+def tag_scale(tag, factor, current=None, base=None):
+    """The factor of a tag, or its current over base, which must be positive and finite."""
+    try:
+        if factor:
+            scale = float(factor)
+        elif current:
+            scale = spice_number(current) / base
+        else:
+            scale = 1.0
+    except ValueError:
+        raise SizingError(f"malformed tag size:{tag}")
+    if not (math.isfinite(scale) and scale > 0.0):
+        raise SizingError(f"size:{tag} must scale by a positive, finite amount")
+    return scale
+
+
 def tag_parameters(design, tag, device, width=None):
     match = TAG_FORM.match(tag)
     if not match:
@@ -493,13 +509,8 @@ def tag_parameters(design, tag, device, width=None):
             side = design.cc_side if count is None else mim_side(MILLER_CAP / count)
             return {"W": dimension(side), "L": dimension(side)}
         if name == "rdeg":
-            try:
-                scale = float(factor) if factor else 1.0
-            except ValueError:
-                raise SizingError(f"malformed tag size:{tag}")
-            if not (math.isfinite(scale) and scale > 0.0):
-                raise SizingError(f"size:{tag} must scale by a positive, finite amount")
-            return {"L": dimension(degeneration_length(width, design.degeneration * scale))}
+            resistance = design.degeneration * tag_scale(tag, factor)
+            return {"L": dimension(degeneration_length(width, resistance))}
         return {"L": dimension(design.rc_length)}
 
     if name not in KEYS:
@@ -507,16 +518,7 @@ def tag_parameters(design, tag, device, width=None):
     sized = design.devices[name]
     if device != sized.device:
         raise SizingError(f"size:{name} is on a {device} line, not {sized.device}")
-    scale = 1.0
-    try:
-        if factor:
-            scale = float(factor)
-        elif current:
-            scale = spice_number(current) / sized.current
-    except ValueError:
-        raise SizingError(f"malformed tag size:{tag}")
-    if not (math.isfinite(scale) and scale > 0.0):
-        raise SizingError(f"size:{tag} must scale by a positive, finite amount")
+    scale = tag_scale(tag, factor, current, sized.current)
     if count is None:
         return sized.geometry(scale).parameters()
     try:
