@@ -88,11 +88,11 @@ The bias block draws 163.8 uA at tt, reference included (`bias_ua` of the power 
 corners, aims the two-pole model at 76 deg at tt, and leaves `spice/` as it is: the netlists are
 what it writes.
 
-Outside CI the crossings of the specification's ranges meet every row but the bootstrap device
-voltage at 1.98 V (`runs/crossings.md`, commit 7a2c2e0). On the schematic the step under 30
-mismatch seeds settles within 36.2 ns at ss_hot (`runs/step_mismatch_ss_hot.log`, commit 6e06e1c).
-The schematic runs at tt and ss_cold (28.1 and 33.0 ns, `runs/step_mismatch_tt.log` and
-`runs/step_mismatch_ss_cold.log`) are from commit 9a5f3be, before the noise design point, and have
+Outside CI, at the crossings of the specification's ranges on the schematic (`runs/crossings.md`,
+commit 747bd19), every row is met but the bootstrap device voltage at 1.98 V and the weaker
+common-mode loop at ff_cold_1v98 (48.4 deg, 3.2 dB at 1 kHz) and ss_hot_low_rc (54.0 deg, 5.2 dB),
+which `signoff/pending` lists. The schematic step under 30 mismatch seeds
+(`runs/step_mismatch_*.log`, commits 9a5f3be and 6e06e1c) is from before this design point and has
 not been repeated.
 
 ## Use
