@@ -50,7 +50,7 @@ HIGH_PO_HEAD_SLOPE = 6.300e-2  # um^0.5, sw_mm_sky130_fd_pr__res_generic_po_head
 
 # FOLD AS DRAWN
 DEGENERATION_V = 0.12          # V across each main sink's resistor
-MAIN_SINK = 1.485              # main sink current over I_D1, set by its resistor
+MAIN_SINK = 1.485              # main sink current over I_D1, which its resistor is sized for
 SHARE_FRACTION = 0.08          # of each side's sink current, in the common-mode shares (tt hold)
 BUDGET_NETLIST = "th_fc_stage.spice"
 BUDGET_DEVICES = {"pair": "XMinp", "load": "XMldp", "sink": "XMsinkp", "degeneration": "XRdegp",

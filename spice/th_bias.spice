@@ -2,23 +2,20 @@
 .subckt th_bias vdd vss ibias vbp vbpc vbn vbnc vcmi vcmo vo1ref vbp2ref vbn1ref
 
 * REFERENCE AND NMOS SINK BIAS
-XMrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  diode at the fold-sink density, so vbn copies its V_GS
-XMbn1da vbn vbn dbn vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  vbn diode fed from the PMOS mirror, which keeps kicks off the reference pin
-XRbn1 dbn vss vss sky130_fd_pr__res_high_po W=0.69 L=24.36 $ 12 kOhm, the 0.12 V of the sink degeneration at the diode current
+XMrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  reference diode at the fold-sink density
 XMbn2a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.36 nf=2 ad=1.554 as=1.554 pd=11.88 ps=11.88 $ size:sink@10u  feeds the PMOS diode
 
 * START-UP
-* The vbp and vbn branches carry 10 uA each, which would take over 1 us to pull the 20 pF of gates
-* on vbp down from vdd. While vbn is low, XMsuk pulls vbp down instead, and the PMOS copies then
-* charge the 6 pF on vbn at many times their bias current. Once vbn is up, XMsun holds sup at vss
-* and XMsup draws a few nA.
+* The vbp branch carries 10 uA, which would take over 1 us to pull the 20 pF of gates on vbp down
+* from vdd. While vbn is low, XMsuk pulls vbp down instead, and the load replica (XMrld, XMrpc) then
+* charges the 6 pF on vbn at many times its bias current. Once vbn is up, XMsun holds sup at vss and
+* XMsup draws a few nA.
 XMsup sup vbn vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, so it draws only a few nA with vbn up
 XMsun sup vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers XMsup once vbn passes the nfet threshold
 XMsuk vbp sup vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp far below its level within 0.1 us of the supply ramp
 
 * PMOS SOURCE BIAS
 XMbpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  diode at the tail and load density
-XMbp3a vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  closes the vbn branch
 
 * NMOS CASCODE BIAS
 * The bottom device runs in triode at the cascode gate voltage, which puts the fold nodes about
@@ -40,7 +37,7 @@ XMbpt pbcx vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=
 * A tail replica pushed into triode by its sink plus a poly drop sets the replica pair's source one
 * tail saturation voltage and a margin below vdd, so vcmi follows the pair threshold.
 XMcmt cmta vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  tail replica
-XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=130 $ about 30 kOhm, leaves the tail 0.12 V above V_dsat at tt, where its low output conductance keeps the hold common-mode path weak
+XRcm cmta cmtb vss sky130_fd_pr__res_high_po W=1.41 L=195 $ about 45 kOhm, leaves the tail 0.24 V above V_dsat at tt and 0.13 V at 1.62 V with low R, so its output conductance, which sets the positive common-mode path of hold, stays low
 XMcmp vcmi vcmi cmtb cmtb sky130_fd_pr__pfet_01v8 L=0.58 W=12.59 nf=2 ad=3.651 as=3.651 pd=26.34 ps=26.34 $ size:pair@10u  pair replica with its well on its source
 XMcmn vcmi ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.241 pd=9.72 ps=9.72 $ size:sink@8u  draws 20% less than the saturated replica tail, which settles in triode near 0.13 V; gate on the reference like XMbn5
 
@@ -48,20 +45,29 @@ XMcmn vcmi ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4.28 nf=2 ad=1.241 as=1.2
 XRcmo1 vdd vcmo vss sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm, 10 uA in the divider; at 3.75 uA the refresh kicks under mismatch left the output common mode drifting at ss_cold
 XRcmo2 vcmo vss vss sky130_fd_pr__res_high_po W=0.69 L=190 $ matched to XRcmo1
 
-* LOOP 1 REFRESH LEVEL
+* FOLD SINK BIAS AND LOOP 1 REFRESH LEVEL
 * An eighth of a first-stage half, as whole fingers of each current-setting device, with the same
-* gate levels and its cascodes placing every drain where the stage has it. The share replica's gate
-* is vbn1ref, the level that loop 1 needs on vcmfb1, so mirror errors of the stage cancel. The kit
-* scales each corner's threshold shift with a device's total width, so the replica is an eighth
-* and not a single finger, which would add several mV at ss and ff.
+* gate levels and its cascodes placing every drain where the stage has it. Its fold node drives vbn
+* through XMrnc, so the main sinks carry what the pair and the load bring in, less the shares. The
+* share units take vbn1ref, the V_GS of five units carrying one 10 uA reference unit, so each
+* carries 2 uA at every corner and loop 1 keeps its gain. A sink bias from a diode of its own left
+* the shares the small difference of the stage currents, 0.5 uA a unit at ff and -40 C against
+* 2 uA at 85 C. The kit scales each corner's threshold shift with a device's total width, so the
+* replica is an eighth and not a single finger, which would add several mV at ss and ff.
 XMrtl rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16.08 nf=1 ad=4.663 as=4.663 pd=32.74 ps=32.74 $ size:tail/16x1  a sixteenth of the tail, an eighth of one side
 XMrpr rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 L=0.58 W=19.61 nf=1 ad=5.687 as=5.687 pd=39.8 ps=39.8 $ size:pair/8x1  sets the tail replica's V_SD
 XMrld rload vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=32.2 nf=2 ad=9.338 as=9.338 pd=65.56 ps=65.56 $ size:pload/16x2
-XMrpc vbn1ref vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=11.74 nf=1 ad=3.405 as=3.405 pd=24.06 ps=24.06 $ size:pcasc/8x1
-XMrnc vbn1ref vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.04 nf=1 ad=2.332 as=2.332 pd=16.66 ps=16.66 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
+XMrpc vbn vbpc rload vdd sky130_fd_pr__pfet_01v8 L=0.5 W=11.74 nf=1 ad=3.405 as=3.405 pd=24.06 ps=24.06 $ size:pcasc/8x1
+XMrnc vbn vbnc rfold vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.04 nf=1 ad=2.332 as=2.332 pd=16.66 ps=16.66 $ size:ncasc/4x1  holds rfold at the fold level; a quarter, at half the stage's density, because an eighth (3.65 um) falls in another model bin and only the fold level depends on it
 XMrsk rfold vbn rdeg vss sky130_fd_pr__nfet_01v8 L=4 W=14.02 nf=2 ad=4.066 as=4.066 pd=29.2 ps=29.2 $ size:sink*0.84/16x2
-XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71 $ one of the eight units of the common-mode share, diode through XMrnc
+XMrsh rfold vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71 $ one of the eight units of a common-mode share
 XRrdeg rdeg vss vss sky130_fd_pr__res_high_po W=2 L=30.69 $ size:rdeg*8  an eighth-width XRdegp, eight times its resistance with the heads counted
+XMbp6 vbn1ref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.32 nf=2 ad=2.993 as=2.993 pd=21.8 ps=21.8 $ size:tail@10u  one reference unit into the share diode
+XMshd1 vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71 $ share units as a diode, five for 2 uA each
+XMshd2 vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71
+XMshd3 vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71
+XMshd4 vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71
+XMshd5 vbn1ref vbn1ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.065 nf=1 ad=0.3089 as=0.3089 pd=2.71 ps=2.71
 
 * LOOP 2 REFRESH LEVELS
 * vo1ref is the V_GS of one driver finger at its share of the stage current. vbp2ref is the V_SG of
