@@ -40,7 +40,14 @@ class Conditions:
 
 def load_corners(path=LIMITS):
     path = Path(path)
-    table = tomlfile.load(path, ConditionError)
+    corners = corners_of(tomlfile.load(path, ConditionError), path)
+    if not corners:
+        raise ConditionError(f"{path} lists no corner")
+    return corners
+
+
+def corners_of(table, path):
+    """The [[corner]] entries of one configuration table, which may list none."""
     corners = []
     for entry in table.get("corner", []):
         try:
@@ -48,8 +55,6 @@ def load_corners(path=LIMITS):
                                   entry.get("res", "typical"), entry.get("cap", "typical")))
         except (KeyError, TypeError, ValueError):
             raise ConditionError(f"{path} has a corner without a name, process, vdd and temp: {entry}") from None
-    if not corners:
-        raise ConditionError(f"{path} lists no corner")
     return corners
 
 

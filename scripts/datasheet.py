@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from portage_hold.conditions import ConditionError, load_corners  # noqa: E402
+from portage_hold.conditions import ConditionError, corners_of, load_corners  # noqa: E402
 from portage_hold import tomlfile  # noqa: E402
 from portage_hold.corners import CornerError, config_tables, directions_of, pick, read_values  # noqa: E402
 from portage_hold.record import RecordError, config_name, read_record  # noqa: E402
@@ -60,6 +60,14 @@ class Source:
     figures: dict
     units: dict
     stretch: frozenset
+    corners: tuple  # corners that the configuration's own tables list
+
+
+@dataclass(frozen=True)
+class CornerGroup:
+    """A configuration whose rows are judged at corners of its own, with those rows."""
+    source: Source
+    rows: list
 
 
 def read_source(config, root=ROOT):
@@ -71,6 +79,10 @@ def read_source(config, root=ROOT):
         raise DatasheetError(str(error)) from None
     tables = [table for _, table in pairs]
     table = tables[0]
+    try:
+        corners = tuple(corner for path, part in pairs for corner in corners_of(part, path))
+    except ConditionError as error:
+        raise DatasheetError(str(error)) from None
 
     library = table.get("library", {})
     cells = tuple(library.get("cells", []))
@@ -88,7 +100,7 @@ def read_source(config, root=ROOT):
                   {row["name"]: row.get("about", "") for row in rows},
                   {row["name"]: row["figure"] for row in rows},
                   {row["name"]: row.get("unit", "") for row in rows},
-                  frozenset(row["name"] for row in rows if row.get("stretch")))
+                  frozenset(row["name"] for row in rows if row.get("stretch")), corners)
 
 
 def netlist_of(source, figure, root=ROOT):
@@ -559,9 +571,30 @@ def _meaning_note(rows):
             "the Netlist column above gives the netlist that the recorded run simulated.", ""]
 
 
-def write_document(path, corners, rows, records, models, areas, plots, plot_run):
+def corner_group_lines(group):
+    corners = group.source.corners
+    header = ["Corner", "Process", "Supply (V)", "Temperature (C)", "R and C",
+              *(f"{row.name} ({row.unit})" if row.unit else row.name for row in group.rows)]
+    table = [(corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}",
+              corner.res if corner.res == corner.cap else f"{corner.res}, {corner.cap}",
+              *(row.cells.get(corner.name, "") for row in group.rows)) for corner in corners]
+    return [
+        f"### {group.source.config.name}",
+        "",
+        f"These rows are judged at the {len(corners)} corners that the configuration lists itself.",
+        "",
+        markdown_table(header, table),
+        "",
+        markdown_table(["Row", "Limit", "Worst", "Netlist", "Bench", "Run"],
+                       [(row.name, row.limit, row.worst, row.netlist, row.bench, row.run) for row in group.rows]),
+        "",
+    ]
+
+
+def write_document(path, corners, rows, records, models, areas, plots, plot_run, groups=()):
     corner_names = [corner.name for corner in corners]
     power = power_figure(rows)
+    grouped = [row for group in groups for row in group.rows]
     lines = [
         "# portage-hold datasheet",
         "",
@@ -610,9 +643,10 @@ def write_document(path, corners, rows, records, models, areas, plots, plot_run)
         "rows of signoff/th_fc_stage.toml and signoff/th_out_stage.toml run on their extracted block, and",
         "a row whose figure is model.* comes from the behavioural model.",
         "",
-        markdown_table(["Row", "Meaning"], [(row.name, row.about) for row in rows if row.about]),
+        *(line for group in groups for line in corner_group_lines(group)),
+        markdown_table(["Row", "Meaning"], [(row.name, row.about) for row in rows + grouped if row.about]),
         "",
-        *_meaning_note(rows),
+        *_meaning_note(rows + grouped),
         "The runs behind the table:",
         "",
         markdown_table(["Configuration", "Commit", "Date", "Verdict"],
@@ -665,11 +699,17 @@ def prepare(records_folder=RECORDS, models_folder=MODEL_RUNS, config=CONFIG):
     corner_names = [corner.name for corner in corners]
     sources = [read_source(path) for path in configurations()]
     records = load_records(sources, records_folder)
-    rows = [row for source in sources for row in spec_rows(source, records[source.name], corner_names)]
+    rows, groups = [], []
+    for source in sources:
+        if any(corner.name not in corner_names for corner in source.corners):
+            own = [corner.name for corner in source.corners]
+            groups.append(CornerGroup(source, spec_rows(source, records[source.name], own)))
+        else:
+            rows += spec_rows(source, records[source.name], corner_names)
     models = read_model_files(corner_names, models_folder)
     areas = area_figures(records)
     check_model_bench(config)
-    return corners, rows, records, models, areas, read_source(config)
+    return corners, rows, groups, records, models, areas, read_source(config)
 
 
 def draw(folders, corners, work, source):
@@ -703,16 +743,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
-        corners, rows, records, models, areas, source = prepare()
+        corners, rows, groups, records, models, areas, source = prepare()
         args.out.mkdir(parents=True, exist_ok=True)
         run = tree_commit()
         folders = simulate(args.out.resolve(), args.jobs, bench_groups([corner.name for corner in corners]))
         plots = draw(folders, corners, args.out, source)
-        path = write_document(DOCUMENT, corners, rows, records, models, areas, plots, run)
+        path = write_document(DOCUMENT, corners, rows, records, models, areas, plots, run, groups)
     except (DatasheetError, RecordError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    print(f"{path.relative_to(ROOT)}: {len(rows)} rows, {len(plots)} plots")
+    print(f"{path.relative_to(ROOT)}: {len(rows) + sum(len(group.rows) for group in groups)} rows, {len(plots)} plots")
     return 0
 
 

@@ -63,6 +63,19 @@ def test_recorded_rows_carry_limit_worst_corner_and_run():
     assert row.run == "06fae37"
 
 
+def test_rows_at_corners_of_their_own_get_a_table_of_their_own():
+    source = datasheet.read_source(CASES / "ends.toml")
+    assert [corner.name for corner in source.corners] == ["ff_cold_1v62", "tt_hot_1v98"]
+    records = datasheet.load_records([source], CASES / "records")
+    rows = datasheet.spec_rows(source, records["ends"], [corner.name for corner in source.corners])
+    lines = "\n".join(datasheet.corner_group_lines(datasheet.CornerGroup(source, rows)))
+    assert "| ff_cold_1v62 | ff | 1.62 | -40 | low | 23.99, 43.96 |" in lines
+    assert "| tt_hot_1v98 | tt | 1.98 | 85 | typical | 84.35, 105.4 |" in lines
+    assert "| pm_ends | at least 60 | ff_cold_1v62: 23.99 | extracted th_fc_stage | loop_cm | 0a1b2c3 |" in lines
+    with pytest.raises(datasheet.DatasheetError, match="which is no corner of the table"):
+        datasheet.spec_rows(source, records["ends"], CORNERS)
+
+
 def test_area_missing_from_a_record_fails():
     source = datasheet.read_source(ROOT / "signoff" / "th_out_stage.toml")
     records = datasheet.load_records([source], CASES / "records")
