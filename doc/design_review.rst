@@ -22,8 +22,8 @@ point closed R4 and S1. Rows marked "later" name a part that is not built yet an
        the tail in triode at tt and above the supply at ss_cold.
      - serious
      - Regular pfet_01v8 pair with each well on the common source. vcmi comes from a pair and tail
-       replica in th_bias. It sits at 0.39 V at tt (dcgain, signoff run, schematic), which leaves
-       the tail 0.13 V above V_dsat, more than the planned 50 mV because the tail's output
+       replica in th_bias. It sits at 0.28 V at tt (dcgain, signoff run, extracted core), which
+       leaves the tail 0.24 V above V_dsat, more than the planned 50 mV because the tail's output
        conductance sets the positive common-mode path of hold (see doc/design_notes.md).
      - dcgain prints tail_vsd_v and tail_margin_mv; own row tail_headroom at every corner. The step
        at ss_cold is later (corners).
@@ -259,6 +259,11 @@ ESS=0.05 PM=70`, commit 747bd19).
      - Not mended yet. The sampler is to be held in track until the bias has settled, with a row
        on the lowest plate voltage. Listed as startup_summing_excursion.
      - startup_full at every corner (runs/startup_full.log, extracted core).
+   * - E1
+     - Both common-mode loops kept 24 and 44 deg at ff, 1.62 V, -40 C, low passives.
+     - serious
+     - Shares at a set 2 uA through a replica-driven sink bias, and the tail 0.24 V above V_dsat.
+     - signoff/portage_hold_ends.toml at 17 ends: at least 72.7 deg.
 
 Modes
 -----

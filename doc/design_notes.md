@@ -968,3 +968,131 @@ be an even-order residue of the held samples, which does not change sign with th
 further. runs/sfdr/tt.txt keeps the record of commit 3650589 (106.3 dB through the transistors,
 106.8 dB in the model), and signoff/pending lists the missing record. The model's SFDR at tt is
 105.9 dB on this design (runs/model/tt.txt).
+
+# Common-mode loops at the ends of the ranges
+
+The locked corners pair fast devices with 1.98 V and 85 C only. At ff, 1.62 V, -40 C with low R
+and C, loop_cm on the extracted core gave 24.0 and 44.0 deg on loops 1 and 2, with return ratios
+of 0.55 and 0.58 dB at 1 kHz, while the clocked step still settled. signoff/portage_hold_ends.toml
+now holds both loops to 60 deg at the 17 ends of the supply and temperature ranges that the locked
+corners leave out. On commit 78cfc19 it failed at seven of them, the worst in the table below.
+
+## Both return ratios from one picture
+
+Take o1 and the output as two common-mode nodes joined by the Miller capacitor. Loop 1 takes
+g1 = k1 gm_sh from o1 (the shares through their sense divider), loop 2 takes g2 = k2 gm_src from
+the output, and the positive path of hold gives g_p = beta gds_tail from the output back into o1
+(the tail's output conductance, seen through the sampling capacitors). Both return ratios then
+start at R = g1 g2 / (g_p gm2), the positive path is a right-half-plane pole near g_p / Cc, and
+the margin is atan(sqrt(R^2 - 1)) less whatever lag the loop meets near its crossover. 60 deg
+needs R of at least 2, the same as the 6 dB row. With the operating points of the devices printed
+beside loop_cm (a scratch bench, schematic, 20 ends), R followed gm_sh gm_src / (gds_tail gm2)
+within about 1 dB, and the margin followed the formula within 4 deg wherever the crossover stayed
+near 1.3 MHz or below (63.7 deg against 64.8 at ff_hot, 32.2 against 28.7 at ff_cold_1v62).
+
+Two terms of R moved at the ends:
+- The shares carried the difference of the stage currents, the pair and the load less the main
+  sink, about 8% of a side at tt. A shift of 2% between the PMOS currents and the sink moved that
+  difference from 0.53 uA a unit at ff and -40 C to 3.0 uA at ss and 85 C, and gm_sh with it,
+  because the shares run close to weak inversion.
+- The tail's margin above V_dsat came from 8 uA in XRcm. With low R at 1.62 V it fell to 85 to
+  100 mV, where gds_tail rose to 30 to 37 uS against 12 to 23 uS with 150 mV or more.
+
+## A lag through vbp
+
+Raising R alone was not enough. Above about 1.5 MHz both loops lost 20 to 35 deg more than the
+picture allows. The tail's drain follows the pair's gate common mode, and its gate-drain
+capacitance couples that into vbp, which also biases the loads, so the load current moves with
+the positive path. In hand runs at ss_cold_low_rc with the tail at L 4 um (attempt 1), 1 nF on vbp
+gave 66.7 deg where the bench read 32.0 deg, and so did the tail or the loads alone on a line with
+1 nF of its own, while the tail behind 100 kOhm and no capacitor went unstable. Cancelling the
+tail's own gate-drain capacitance gave back only 8 deg. The design therefore keeps the common-mode
+crossovers at 1.0 to 1.5 MHz and raises R by lowering g_p, not by more loop gain.
+
+## Attempts
+
+Each attempt ran loop_cm with the device operating points at the 20 ends (the 17 of the new
+configuration and the three locked corners at 1.62 V and ff_hot), schematic, on scratch copies.
+
+| Attempt | Change | Worst loop 1 margin | Why not |
+|---|---|---|---|
+| 0 | commit 3b456bf | 32.2 deg, ff_cold_1v62 | |
+| 1 | tail and the reference diode at L 4 um | 32.0 deg, ss_cold_low_rc | gds_tail the same at the same margin; the longer diode raised the PMOS currents by 8%, the shares to 4 uA and the crossovers to 2 to 3 MHz, into the lag through vbp |
+| 2 | XRcm 1.5 times long | 62.7 deg, ss_cold_low_rc (62.4 deg extracted) | no margin to spare; the shares still move by five times |
+| 3 | main sinks biased by the loop-1 replica, shares by a diode of their own | 54.8 deg, ss_hot_low_rc | the tail margin at low R is unchanged |
+| 4 | 2 and 3 together (this design) | 73.1 deg, ss_cold_low_rc | |
+
+In the design, the loop-1 replica's fold node drives vbn through XMrnc, so the main sinks carry
+what the pair and the load bring in, less the shares, and the vbn diode and its feed are gone. The
+shares take vbn1ref from five share units that carry one 10 uA reference unit, so every share unit
+carries 2 uA, within 1.86 to 2.03 uA over the 20 ends, and loop 1 still refreshes vcmfb1 towards
+vbn1ref. XRcm is 1.5 times longer, which leaves the tail 0.24 V above V_dsat at tt and at least
+0.13 V at every end, and lowers vcmi by 35 to 120 mV (0.28 V at tt and 0.10 V at ss_cold). The bias current is the
+same, since the share diode's feed takes the 10 uA of the old vbn branch.
+
+## Figures
+
+`signoff run signoff/portage_hold_ends.toml`, extracted core, before (commit 78cfc19) and after
+the change:
+
+| End | Devices, supply, temperature, R and C | Loops 1 and 2 before (deg) | Loops 1 and 2 after (deg) |
+|---|---|---|---|
+| tt_cold_1v62 | tt, 1.62 V, -40 C, typical | 61.5, 83.1 | 79.3, 101.1 |
+| tt_cold_1v98 | tt, 1.98 V, -40 C, typical | 71.5, 93.9 | 85.5, 106.9 |
+| tt_hot_1v62 | tt, 1.62 V, 85 C, typical | 70.9, 91.8 | 82.0, 104.9 |
+| tt_hot_1v98 | tt, 1.98 V, 85 C, typical | 73.8, 94.7 | 85.0, 107.5 |
+| ss_cold_1v98 | ss, 1.98 V, -40 C, high | 78.6, 100.2 | 86.9, 108.1 |
+| ss_hot_1v98 | ss, 1.98 V, 85 C, high | 79.6, 100.3 | 86.7, 109.0 |
+| ff_cold_1v62 | ff, 1.62 V, -40 C, low | 24.0, 44.0 | 77.6, 99.5 |
+| ff_hot_1v62 | ff, 1.62 V, 85 C, low | 58.6, 78.3 | 79.5, 102.5 |
+| ff_cold_1v98 | ff, 1.98 V, -40 C, low | 45.5, 68.9 | 83.2, 104.7 |
+| ss_cold_low_rc | ss, 1.62 V, -40 C, low | 36.9, 53.7 | 72.7, 93.3 |
+| ss_hot_low_rc | ss, 1.62 V, 85 C, low | 52.6, 70.2 | 76.0, 98.3 |
+| ss_cold_1v98_low_rc | ss, 1.98 V, -40 C, low | 55.7, 76.0 | 82.3, 103.2 |
+| ss_hot_1v98_low_rc | ss, 1.98 V, 85 C, low | 56.6, 74.9 | 80.0, 102.0 |
+| ff_cold_1v62_high_rc | ff, 1.62 V, -40 C, high | 71.6, 94.8 | 82.8, 105.1 |
+| ff_hot_1v62_high_rc | ff, 1.62 V, 85 C, high | 79.5, 101.2 | 85.4, 108.7 |
+| ff_cold_high_rc | ff, 1.98 V, -40 C, high | 78.2, 101.5 | 87.2, 109.0 |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 81.6, 103.2 | 87.8, 110.7 |
+
+At every end the return ratios are now at least 10.4 dB, the crossovers 1.05 to 1.42 MHz for
+loop 1, and the kick decays within 1.28 times 1 / (2 pi f_c).
+
+At the locked corners (`signoff run signoff/portage_hold.toml`, extracted core, before at commit
+070c5bd and after on this design) the lower common-mode margin went from 72.3, 68.2, 76.3 and
+62.1 deg to 84.6, 79.4, 83.1 and 82.1 deg at tt, ss_cold, ss_hot and ff_hot, and the lower return
+ratio from 10.9, 9.5, 12.9 and 7.0 dB to 17.9, 14.3, 16.1 and 15.2 dB. The start-up, whose
+criterion is the output common mode within 20 mV at the end of every hold, went from 2.70, 1.90,
+2.50 and 3.00 us to 1.50, 1.30, 1.50 and 1.50 us, and the worst kick decay from 1.72 to 1.23. The
+other rows moved little: settling 27.88, 27.37, 32.57 and 25.53 ns, offset 1.215 mV over the
+row's 30 seeds, noise 191.2 and 197.4 uV, power 1.747 mW, the differential margin 65.6 deg at
+ff_hot, and the tail 153 mV above V_dsat at ss_cold (signoff/portage_hold_devices.toml).
+
+## The wells fault and the tail's margin
+
+With the tail 0.15 V above V_dsat at ss_cold, the planted fault that puts the pair's wells on vdd
+takes the margin only to 88.6 mV, above the 50 mV of tail_headroom, so it no longer fails its row.
+It stays in and signoff/pending lists it. tests/faults/tail_drop_short.patch, XRcm drawn a third as
+long, now fails the row with 23 to 48 mV at tt, ss_cold and ss_hot, and ff_hot gives no figure.
+
+## Model against the transistors at ff_hot
+
+With the common mode no longer weak at ff_hot, both polarities of the step settle there in 25.5 ns,
+where one took 28.92 ns before. The model's parameters hardly moved, and its settling is 29.94 ns,
+17.3% from the transistors against the own row's 10%. Both responses overshoot by about 40 mV after
+the slew, and then the model undershoots by 1.37 mV at 28 ns and the transistors by 0.95 mV, just
+inside the 1 mV band, so the figure turns on 0.4 mV. We tried the model's slew recovery, the only
+term that shapes that undershoot, read three ways on the same decks (hand runs of portage_hold.model
+on the signoff run's decks of this design):
+
+| Recovery read from | tt (%) | ss_cold (%) | ss_hot (%) | ff_hot (%) |
+|---|---|---|---|---|
+| model_slew, input held for 18 ns and returned in 0.2 ns (as built, 0.99 to 1.47 ns) | 0.9 | 3.8 | 1.9 | 17.3 |
+| model_slew with the input ramped back over 18 ns, as the closed loop's summing-node error falls during the slew, charge after the ramp (0.03 to 0.06 ns) | 7.1 | 3.7 | 17.0 | 2.2 |
+| the same ramp, charge beyond the stage's linear current once the input falls below I_slew / gm (0.21 to 0.42 ns) | 5.6 | 1.1 | 18.8 | 1.1 |
+
+With the input ramped back, as in the closed loop, the fold node recovers while the input is still
+falling, and the stage stores little. That fits ff_hot, but then ss_hot misses, because its +1.0 V
+hold overshoots by 4.2 mV with a 6 ns tail (the -1.0 V hold by 1.1 mV) while the output common mode
+comes back from a 40 mV dip, and the model has nothing for that tail. No reading of the recovery
+meets both corners, so the model stays as built and signoff/pending lists the row at ff_hot.

@@ -9,6 +9,65 @@ rows. It is not run by CI.
     signoff sim runs/crossings.toml step startup loop_dm loop_cm dcgain margins switch fc_gm out_cc \
         --corner ff_hot_1v62,ff_cold_1v98,ss_hot_low_rc,ff_hot_high_rc -j 8
 
+The common-mode loops are also held to 60 deg at every end of the supply and temperature ranges by
+`signoff/portage_hold_ends.toml`, which CI runs. Its 17 corners include the four crossings below.
+
+## Common-mode loops at the ends of the ranges
+
+`signoff run signoff/portage_hold_ends.toml` (extracted OTA core, Magic, capacitance only, with the
+schematic bias, CMFB and sampler; 5 min 18 s and 5 min 55 s on 8 cores), on commit 78cfc19 and on
+the design of commit 5cd15fd. The limit is 60 deg on each loop. Every end now holds it, the worst
+being loop 1 at ss_cold_low_rc with 72.7 deg. The return ratios and the kick decay are printed
+by the same runs and judged by no row of this configuration.
+
+| End | Devices, supply, temperature, R and C | Loops 1 and 2 on commit 78cfc19 (deg) | Loops 1 and 2 now (deg) | Lower return ratio at 1 kHz now (dB) | Slower kick decay now |
+|---|---|---|---|---|---|
+| tt_cold_1v62 | tt, 1.62 V, -40 C, typical | 61.5, 83.1 | 79.3, 101.1 | 13.7 | 1.20 |
+| tt_cold_1v98 | tt, 1.98 V, -40 C, typical | 71.5, 93.9 | 85.5, 106.9 | 19.6 | 1.11 |
+| tt_hot_1v62 | tt, 1.62 V, 85 C, typical | 70.9, 91.8 | 82.0, 104.9 | 15.1 | 1.21 |
+| tt_hot_1v98 | tt, 1.98 V, 85 C, typical | 73.8, 94.7 | 85.0, 107.5 | 18.0 | 1.16 |
+| ss_cold_1v98 | ss, 1.98 V, -40 C, high | 78.6, 100.2 | 86.9, 108.1 | 21.5 | 1.09 |
+| ss_hot_1v98 | ss, 1.98 V, 85 C, high | 79.6, 100.3 | 86.7, 109.0 | 20.0 | 1.13 |
+| ff_cold_1v62 | ff, 1.62 V, -40 C, low | 24.0 (missed), 44.0 (missed) | 77.6, 99.5 | 12.5 | 1.26 |
+| ff_hot_1v62 | ff, 1.62 V, 85 C, low | 58.6 (missed), 78.3 | 79.5, 102.5 | 13.3 | 1.27 |
+| ff_cold_1v98 | ff, 1.98 V, -40 C, low | 45.5 (missed), 68.9 | 83.2, 104.7 | 17.0 | 1.15 |
+| ss_cold_low_rc | ss, 1.62 V, -40 C, low | 36.9 (missed), 53.7 (missed) | 72.7, 93.3 | 10.4 | 1.23 |
+| ss_hot_low_rc | ss, 1.62 V, 85 C, low | 52.6 (missed), 70.2 | 76.0, 98.3 | 11.4 | 1.26 |
+| ss_cold_1v98_low_rc | ss, 1.98 V, -40 C, low | 55.7 (missed), 76.0 | 82.3, 103.2 | 16.0 | 1.15 |
+| ss_hot_1v98_low_rc | ss, 1.98 V, 85 C, low | 56.6 (missed), 74.9 | 80.0, 102.0 | 13.7 | 1.21 |
+| ff_cold_1v62_high_rc | ff, 1.62 V, -40 C, high | 71.6, 94.8 | 82.8, 105.1 | 16.5 | 1.16 |
+| ff_hot_1v62_high_rc | ff, 1.62 V, 85 C, high | 79.5, 101.2 | 85.4, 108.7 | 18.3 | 1.17 |
+| ff_cold_high_rc | ff, 1.98 V, -40 C, high | 78.2, 101.5 | 87.2, 109.0 | 22.6 | 1.08 |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 81.6, 103.2 | 87.8, 110.7 | 21.8 | 1.13 |
+
+## Commit 5cd15fd
+
+The design of commit 5cd15fd (shares at a set 2 uA, the tail 0.24 V above V_dsat at tt) at the same
+crossings on the schematic (`signoff sim ... -j 8`, 201 s, run at commit 123433c). The kick figures
+are not printed here, because the loop_cm bench of `runs/crossings.toml` has no post script. The
+runs above print them at the same four corners on the extracted core.
+
+| Figure | Limit | ff_hot_1v62 | ff_cold_1v98 | ss_hot_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| Settling, both polarities (ns) | at most 40 | 24.95, 28.09 | 22.25, 22.30 | 25.61, 25.65 | 28.72, 29.14 |
+| Hold error (%) | at most 0.5 | 0.016 | 0.022 | 0.007 | 0.010 |
+| Output common mode at the sample (mV) | at most 30 | 8.1 | 5.6 | 5.0 | 9.9 |
+| Start-up (us) | at most 3 | 1.40 | 1.90 | 1.40 | 1.60 |
+| Phase margin, differential (deg) | at least 60 | 65.2 | 69.3 | 67.8 | 75.9 |
+| Phase margin, common-mode loops, the lower (deg) | at least 60 | 80.0 | 83.5 | 76.5 | 87.9 |
+| Return ratio at 1 kHz, the lower loop (dB) | at least 6 | 13.7 | 17.4 | 11.7 | 22.2 |
+| DC gain (dB) | at least 68 | 96.4 | 110.2 | 98.3 | 95.3 |
+| Tail margin (mV) | at least 50 | 173.9 | 214.9 | 156.7 | 307.4 |
+| Smallest first-stage margin (mV) | at least 50 | 60.2 | 64.7 | 60.0 | 54.0 |
+| Largest bootstrap device voltage (V) | at most 1.95 | 1.71 | 2.08 (missed) | 1.72 | 2.08 (missed) |
+| Input switch R spread (Ohm) | at most 50 at tt | 10.1 | 2.4 | 13.9 | 5.6 |
+| First-stage gm1 (mS) | at least 1.1 | 1.34 | 1.79 | 1.34 | 1.36 |
+| Miller capacitance (pF) | 2.5 to 3.7 | 2.70 | 2.70 | 2.70 | 3.44 |
+
+Every row is met at every crossing but the bootstrap device voltage at 1.98 V, which
+`signoff/pending` lists. The common-mode loops, which missed at ff_cold_1v98 and ss_hot_low_rc on
+commit 747bd19, keep at least 76.5 deg.
+
 ## Commit 747bd19
 
 The margins of the unity-gain design (commit 747bd19, the same design as the records in
