@@ -21,28 +21,34 @@ bench named in the last column printed the figure. Rows still missed stand in `s
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.015 | 0.020 | 0.002 | 0.016 | extracted core | step |
-| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 27.92 | 27.43 | 33.01 | 28.92 | extracted core | step |
-| 0.1 % settling, stretch (ns) | at most 30 | 27.92 | 27.43 | 33.01 (missed) | 28.92 | extracted core | step |
-| Phase margin, differential loop (deg) | at least 60 | 72.9 | 82.3 | 77.0 | 65.2 | extracted core | loop_dm |
-| Phase margin, common-mode loops, the lower of 1 and 2 (deg) | at least 60 | 72.3 | 68.2 | 76.3 | 62.1 | extracted core | loop_cm |
-| OTA DC gain in the hold configuration (dB) | at least 68 | 106.0 | 108.1 | 97.5 | 97.6 | extracted core | dcgain |
-| Offset sigma, 30 fixed seeds, output-referred (mV) | at most 1.5 | 1.37 | | | | extracted core | offset |
-| Output noise, sampled and hold, rms (uV) | at most 200 | 191.4 | | | | extracted core | noise |
-| Output noise with the sampled part from 2kT(Cs + Cp)/Cs^2 (uV) | at most 200 | 197.2 | | | | extracted core | noise |
-| Power at 10 MS/s (mW), th_bias alone 163.8 uA | at most 1.8 | 1.74 | | | | extracted core | power |
-| Start-up, output common mode within 20 mV (us) | at most 3 | 2.70 | 1.90 | 2.50 | 3.00 | extracted core | startup |
-| Model 0.1 % settling against the transistors (%) | at most 10 | 0.83 | | | | model, extracted core | model |
-| Model 0.1 % settling against the transistors, every corner (%) | at most 10 | 0.83 | 5.98 | 2.54 | 5.15 | model, extracted core | model |
+| Hold error, 1.0 V step, worst polarity (%) | at most 0.5 | 0.009 | 0.020 | 0.001 | 0.020 | extracted core | step |
+| 0.1 % settling from the start of hold, worst polarity (ns) | at most 40 | 27.88 | 27.37 | 32.57 | 25.53 | extracted core | step |
+| 0.1 % settling, stretch (ns) | at most 30 | 27.88 | 27.37 | 32.57 (missed) | 25.53 | extracted core | step |
+| Phase margin, differential loop (deg) | at least 60 | 73.1 | 82.3 | 77.4 | 65.6 | extracted core | loop_dm |
+| Phase margin, common-mode loops, the lower of 1 and 2 (deg) | at least 60 | 84.6 | 79.4 | 83.1 | 82.1 | extracted core | loop_cm |
+| OTA DC gain in the hold configuration (dB) | at least 68 | 105.9 | 108.4 | 97.0 | 97.6 | extracted core | dcgain |
+| Offset sigma, 30 fixed seeds, output-referred (mV) | at most 1.5 | 1.22 | | | | extracted core | offset |
+| Output noise, sampled and hold, rms (uV) | at most 200 | 191.2 | | | | extracted core | noise |
+| Output noise with the sampled part from 2kT(Cs + Cp)/Cs^2 (uV) | at most 200 | 197.4 | | | | extracted core | noise |
+| Power at 10 MS/s (mW), th_bias alone 163.8 uA | at most 1.8 | 1.75 | | | | extracted core | power |
+| Start-up, output common mode within 20 mV (us) | at most 3 | 1.50 | 1.30 | 1.50 | 1.50 | extracted core | startup |
+| Model 0.1 % settling against the transistors (%) | at most 10 | 0.88 | | | | model, extracted core | model |
+| Model 0.1 % settling against the transistors, every corner (%) | at most 10 | 0.88 | 3.76 | 1.95 | 17.3 (missed) | model, extracted core | model |
 | SFDR of the held output near Nyquist, stretch (dB) | at least 66 | 105.9 | | | | model, extracted core | model |
-| Output common mode where the sample is read (mV) | at most 30 | 10.9 | 7.6 | 5.2 | 10.8 | extracted core | step |
+| Output common mode where the sample is read (mV) | at most 30 | 9.3 | 8.9 | 4.7 | 11.3 | extracted core | step |
 | Common-mode kick, ringing (%) | at most 8.8 | 0 | 0 | 0 | 0 | extracted core | loop_cm |
-| Common-mode kick, decay against the crossover | at most 2 | 1.24 | 1.14 | 1.27 | 1.72 | extracted core | loop_cm |
-| Common-mode return ratio at 1 kHz, the lower of loops 1 and 2 (dB) | at least 6 | 10.9 | 9.5 | 12.9 | 7.0 | extracted core | loop_cm |
+| Common-mode kick, decay against the crossover | at most 2 | 1.15 | 1.15 | 1.18 | 1.23 | extracted core | loop_cm |
+| Common-mode return ratio at 1 kHz, the lower of loops 1 and 2 (dB) | at least 6 | 17.9 | 14.3 | 16.1 | 15.2 | extracted core | loop_cm |
 | Input switch R spread, 0.31 to 1.31 V (Ohm) | at most 50 | 5.96 | | | | schematic | switch |
 | Largest bootstrap device voltage (V) | at most 1.95 | 1.89 | 1.84 | 1.75 | 2.08 (missed) | schematic | switch |
-| Tail V_SD above V_dsat (mV) | at least 50 | 134 | 118 | 135 | 105 | schematic | margins |
-| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 80 | 53 | 58 | 54 | schematic | margins |
+| Tail V_SD above V_dsat (mV) | at least 50 | 238 | 153 | 203 | 206 | schematic | margins |
+| Smallest first-stage V_DS - V_dsat (mV) | at least 50 | 79 | 57 | 60 | 55 | schematic | margins |
+
+The common-mode loops are also held to 60 deg at the 17 other ends of the supply and temperature
+ranges, with tt, ss and ff devices and with the passives crossed against them
+(`signoff/portage_hold_ends.toml`, extracted core, same run). The lowest margin there is 72.7 deg,
+loop 1 at ss, 1.62 V, -40 C with low R and C, and at ff, 1.62 V, -40 C it is 77.6 deg.
+`runs/crossings.md` lists every end.
 
 The drawn blocks have their own configurations, with tt, ss_cold and ff_hot, from the same run:
 
@@ -62,7 +68,7 @@ The noise row is judged on the .noise estimate of the noise bench, whose sampled
 through the kit's lvt switches, which read about 19% low in power. The bench also prints the
 total with the sampled part from 2kT(Cs + Cp)/Cs^2, with Cp (504 fF) read at the track operating
 point, and the own row noise_equipartition holds that total to 200 uV. The model takes the sampled
-part as 2kT/(beta Cs) with the beta of its loop ratio at 1 kHz and gives 200.1 uV (`runs/model/tt.txt`).
+part as 2kT/(beta Cs) with the beta of its loop ratio at 1 kHz and gives 200.3 uV (`runs/model/tt.txt`).
 
 The model figures at the four corners are in `runs/model/` (`make model`, the same circuits and
 benches). The model settles in 27.68, 29.06, 33.85 and 30.41 ns at tt, ss_cold, ss_hot and ff_hot,
@@ -89,11 +95,10 @@ corners, aims the two-pole model at 76 deg at tt, and leaves `spice/` as it is: 
 what it writes.
 
 Outside CI, at the crossings of the specification's ranges on the schematic (`runs/crossings.md`,
-commit 747bd19), every row is met but the bootstrap device voltage at 1.98 V and the weaker
-common-mode loop at ff_cold_1v98 (48.4 deg, 3.2 dB at 1 kHz) and ss_hot_low_rc (54.0 deg, 5.2 dB),
-which `signoff/pending` lists. The schematic step under 30 mismatch seeds
-(`runs/step_mismatch_*.log`, commits 9a5f3be and 6e06e1c) is from before this design point and has
-not been repeated.
+the design of commit 5cd15fd), every row is met but the bootstrap device voltage at 1.98 V, which
+`signoff/pending` lists. The common-mode loops keep at least 76.5 deg there. The schematic step
+under 30 mismatch seeds (`runs/step_mismatch_*.log`, commits 9a5f3be and 6e06e1c) is from before
+this design point and has not been repeated.
 
 ## Use
 
@@ -191,6 +196,7 @@ sky130A kit. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 |---|---|---|
 | `signoff/portage_hold.toml` | models | the locked rows and the own rows, on the extracted OTA core |
 | `signoff/portage_hold_devices.toml` | models | device-level rows (saturation margins) on the schematic, where devices keep their names |
+| `signoff/portage_hold_ends.toml` | models | the common-mode margins at 17 ends of the supply and temperature ranges, on the extracted OTA core |
 | `signoff/th_fc_stage.toml`, `signoff/th_out_stage.toml` | analog | DRC, LVS and extraction of each drawn block, and one row on it |
 
 ## Layout
