@@ -236,8 +236,8 @@ ESS=0.05 PM=70`, commit 747bd19).
      - The common-mode shares are eight 1.065 um units a side and carry about 8 % of the sink,
        the degeneration resistors are 16 um wide, and the sinks are wider, so the parts beside the
        pair fall from 0.31 to 0.24 mV at the input (``make size`` prints each). 100 seeds give
-       1.375 mV, with a 95 % interval of 1.21 to 1.60 mV, and the row's 30 seeds 1.37 mV.
-     - ``make offset-mismatch`` (runs/offset_mismatch_tt.log, extracted core, commit 747bd19).
+       1.20 mV, with a 95 % interval of 1.05 to 1.39 mV, and the row's 30 seeds 1.22 mV.
+     - ``make offset-mismatch`` (runs/offset_mismatch_tt.log, extracted core, commit 3a5af89).
    * - R25
      - The single-finger refresh replicas set the output common mode and had never run under
        mismatch.
@@ -245,16 +245,16 @@ ESS=0.05 PM=70`, commit 747bd19).
      - At the margins of the unity-gain design the first run put 4 of 26 seeds above 30 mV at
        ss_cold (worst 40.1 mV), because the drivers at gm/ID 15 and the smaller fold replica
        amplify the replicas' errors. The second driver finger of the loop-2 replica is now 9 %
-       wider, which centres ss_cold. Every one of 30 seeds holds the row (worst 28.09 mV at
-       ss_cold and 16.26 mV at ss_hot) and settles within 40 ns (worst 33.52 and 35.31 ns). The
-       margin at ss_cold is small, and ff_hot now ends each hold 17 mV from VDD/2.
+       wider, which centres ss_cold. On the present draw one seed of 30 misses at ss_cold
+       (36.24 mV, the others within 22.86 mV), which ``signoff/pending`` lists, and the worst at
+       ss_hot is 20.7 mV. Every seed settles within 40 ns (worst 33.66 and 35.11 ns).
      - ``make step-mismatch-extracted`` at ss_cold and ss_hot
        (runs/step_mismatch_extracted_ss_cold.log, runs/step_mismatch_extracted_ss_hot.log,
-       commit 747bd19).
+       commit 3a5af89).
    * - R26
-     - With full-scale inputs the summing plates reach -0.56 V at tt, -0.70 V at ss_cold,
-       -0.65 V at ss_hot and -0.45 V at ff_hot during start-up (-0.61 to -0.82 V before the
-       margins of the unity-gain design), and -0.26 V at each full-scale hold at ss_cold.
+     - With full-scale inputs the summing plates reach -0.57 V at tt, -0.75 V at ss_cold,
+       -0.70 V at ss_hot and -0.36 V at ff_hot during start-up, and -0.30 V at each full-scale
+       hold at ss_cold, since vcmi was lowered for the tail's margin (runs/startup_full.log).
      - moderate
      - Not mended yet. The sampler is to be held in track until the bias has settled, with a row
        on the lowest plate voltage. Listed as startup_summing_excursion.

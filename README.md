@@ -71,22 +71,27 @@ point, and the own row noise_equipartition holds that total to 200 uV. The model
 part as 2kT/(beta Cs) with the beta of its loop ratio at 1 kHz and gives 200.3 uV (`runs/model/tt.txt`).
 
 The model figures at the four corners are in `runs/model/` (`make model`, the same circuits and
-benches). The model settles in 27.68, 29.06, 33.85 and 30.41 ns at tt, ss_cold, ss_hot and ff_hot,
-against 27.92, 27.43, 33.01 and 28.92 ns from the transistors. Its SFDR is 105.9, 92.8, 97.1 and
-100.1 dB there. For a 4.84 MHz tone of 0.999 V in 64 coherent samples at tt the transistors gave
+benches). The model settles in 27.63, 28.40, 33.21 and 29.94 ns at tt, ss_cold, ss_hot and ff_hot,
+against 27.88, 27.37, 32.57 and 25.53 ns from the transistors, so at ff_hot it misses the own row
+model_agreement_corners (17.3% against 10%), which `signoff/pending` lists with the attempts made.
+Its SFDR is 105.9, 92.6, 97.1 and 100.1 dB there. For a 4.84 MHz tone of 0.999 V in 64 coherent samples at tt the transistors gave
 106.3 dB and the model 106.8 dB at commit 3650589 (`make sfdr`, `runs/sfdr/tt.txt`, extracted
 core). On this design `make sfdr` refuses its record, because the held samples miss the
-steady-state check by 14.5 uV against 10 uV, which `signoff/pending` lists.
+steady-state check by 11.9 uV against 10 uV, which `signoff/pending` lists.
 
-The rows judge the offset on the 30 fixed seeds that the specification names (1.37 mV). 100 fixed
-seeds of the same bench give 1.375 mV at tt, with a 95% interval of 1.21 to 1.60 mV for the sigma
+The rows judge the offset on the 30 fixed seeds that the specification names (1.22 mV). 100 fixed
+seeds of the same bench give 1.20 mV at tt, with a 95% interval of 1.05 to 1.39 mV for the sigma
 (`make offset-mismatch`, `runs/offset_mismatch_tt.log`, extracted core). Under 30 fixed seeds on
-the extracted core every seed settles within 33.52 ns at ss_cold and 35.31 ns at ss_hot, and holds
-the output common mode within 28.09 and 16.26 mV (`make step-mismatch-extracted`,
-`runs/step_mismatch_extracted_ss_cold.log` and `runs/step_mismatch_extracted_ss_hot.log`). With each input 0.5 V
-from VDD/2 the summing plates dip to -0.56, -0.70, -0.65 and -0.45 V during start-up at tt,
-ss_cold, ss_hot and ff_hot (`benches/startup_full.spice`, `runs/startup_full.log`, extracted
-core). No row judges that dip yet, and `signoff/pending` lists it.
+the extracted core every seed settles within 33.66 ns at ss_cold and 35.11 ns at ss_hot. The
+output common mode stays within 20.7 mV at ss_hot, and at ss_cold within 22.86 mV but for one
+seed, which ends its holds 36.24 mV from VDD/2 and which `signoff/pending` lists (`make
+step-mismatch-extracted`, `runs/step_mismatch_extracted_ss_cold.log` and
+`runs/step_mismatch_extracted_ss_hot.log`). With each input 0.5 V from VDD/2 the summing plates
+dip to -0.57, -0.75, -0.70 and -0.36 V during start-up at tt, ss_cold, ss_hot and ff_hot
+(`benches/startup_full.spice`, `runs/startup_full.log`, extracted core). In steady full-scale
+operation a plate still reaches -0.11, -0.30 and -0.20 V at tt, ss_cold and ss_hot, 0.04 to 0.11 V
+lower than before vcmi was lowered for the tail's margin. No row judges these dips yet, and
+`signoff/pending` lists them.
 
 The bias block draws 163.8 uA at tt, reference included (`bias_ua` of the power bench), against
 223 uA before the margins of the unity-gain design and the 100 uA aimed for, which

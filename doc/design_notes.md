@@ -1068,6 +1068,16 @@ other rows moved little: settling 27.88, 27.37, 32.57 and 25.53 ns, offset 1.215
 row's 30 seeds, noise 191.2 and 197.4 uV, power 1.747 mW, the differential margin 65.6 deg at
 ff_hot, and the tail 153 mV above V_dsat at ss_cold (signoff/portage_hold_devices.toml).
 
+The lower vcmi costs the summing plates 0.04 to 0.11 V in steady full-scale operation: a plate
+now reaches -0.11, -0.30 and -0.20 V at tt, ss_cold and ss_hot, and -0.57 to -0.75 V during a
+full-scale start-up (runs/startup_full.log), which signoff/pending lists as before. Under 30 fixed
+seeds (a new draw, since th_bias has other devices) every seed settles within 33.66 ns at ss_cold
+and 35.11 ns at ss_hot, but seed 4 ends its holds 36.24 mV from VDD/2 at ss_cold against the
+30 mV of output_common_mode, with the other seeds within 22.86 mV. The spread over the seeds is
+about as before (a mean of 9.6 mV and a standard deviation of 7.8 mV on the negative holds,
+against 11.0 and 9.1 mV), so we read it as the draw and did not retune the replicas, and
+signoff/pending lists it.
+
 ## The wells fault and the tail's margin
 
 With the tail 0.15 V above V_dsat at ss_cold, the planted fault that puts the pair's wells on vdd
