@@ -11,8 +11,8 @@ common-mode loop closes around each stage.
 
 ## Results
 
-Every figure below comes from the `signoff run` of every configuration at commit 070c5bd
-(`make test`, recorded by `make record` in `runs/record/`), the same records that
+Every figure below comes from the `signoff run` of every configuration at commit e822fc0
+(`bash .ci/run` on a fresh clone, recorded by `make record` in `runs/record/`), the same records that
 `doc/datasheet.md` is generated from. The rows of `signoff/portage_hold.toml` simulate the
 extracted OTA core (th_fc_stage and th_out_stage, Magic, capacitance only) with the bias, CMFB and
 sampler as schematic, the model rows come from the behavioural model fitted on that netlist, and
@@ -54,7 +54,7 @@ The drawn blocks have their own configurations, with tt, ss_cold and ff_hot, fro
 
 | Block | Row | tt | ss_cold | ff_hot | Area | Wiring |
 |---|---|---|---|---|---|---|
-| th_fc_stage | gm1 at least 1.1 mS | 1.51 | 1.74 | 1.36 | 28830 um2 | 1370 fF |
+| th_fc_stage | gm1 at least 1.1 mS | 1.51 | 1.74 | 1.37 | 28830 um2 | 1370 fF |
 | th_out_stage | Miller capacitance 2.5 to 3.7 pF a side | 3.20 | 3.58 | 2.85 | 7499 um2 | 526 fF |
 
 signoff's own table marks the rows of `signoff/portage_hold.toml` "met on the schematic" although
@@ -130,7 +130,7 @@ running, at commit 5018a3e, one target after the other (JOBS=4).
 | Target | What it does | Time |
 |---|---|---|
 | `make bench` | step, loop_dm, loop_cm, noise and offset (30 seeds) at `CORNER`, on the extracted core | 2.5 min at tt, 2.7 min at ss_cold |
-| `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` | 11 min for the whole of `.ci/run` on a fresh clone at commit 4e75b82, beside one 2-core bench run |
+| `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` | 31 min for the whole of `.ci/run` on a fresh clone at commit e822fc0 with an empty HOME, of which `signoff/portage_hold_ends.toml` took 6 min; two single-core bench runs shared its last 7 min |
 | `make size TS=30n ESS=0.05 PM=70` | solves the settling model for PM as the least margin over the corners (76 deg at tt in the two-pole model), writes the sizes into the tagged lines of `spice/`, and prints the offset estimate part by part (pair, loads, sinks, degeneration resistors, common-mode shares) at the OTA input and the output | 2 s |
 | `make layout extract` | draws the OTA core into `build/gds/`, runs DRC in KLayout, extraction in Magic and LVS in netgen on both drawn cells through signoff, then the step on the extracted core at `CORNER` | 1 min |
 | `make model CORNER=ff` | fits and runs the model at the corner (extracted core), prints its figures and records them in `runs/model/CORNER.txt`; a rerun with the same figures leaves the record as it is | 2 min |
